@@ -1,0 +1,35 @@
+* ============================================================================
+* bias.spice   Bench bias generator for vbias and vref_clamp
+* ============================================================================
+
+* The chip's bias generator, outside the IP: vbias from sixteen read-port
+* replicas fed by 16 uA (about 2.5 kohm), vref_clamp from a pfet diode that
+* mirrors the auxiliary current into both amplifier loads.
+
+.subckt rocmac_bias vbias vref_clamp vdd vss iref=16u iaux=1.5u
+ibias vdd vbias {iref}
+xrep0  vbias vbias vdd vss rocmac_bias_replica
+xrep1  vbias vbias vdd vss rocmac_bias_replica
+xrep2  vbias vbias vdd vss rocmac_bias_replica
+xrep3  vbias vbias vdd vss rocmac_bias_replica
+xrep4  vbias vbias vdd vss rocmac_bias_replica
+xrep5  vbias vbias vdd vss rocmac_bias_replica
+xrep6  vbias vbias vdd vss rocmac_bias_replica
+xrep7  vbias vbias vdd vss rocmac_bias_replica
+xrep8  vbias vbias vdd vss rocmac_bias_replica
+xrep9  vbias vbias vdd vss rocmac_bias_replica
+xrep10 vbias vbias vdd vss rocmac_bias_replica
+xrep11 vbias vbias vdd vss rocmac_bias_replica
+xrep12 vbias vbias vdd vss rocmac_bias_replica
+xrep13 vbias vbias vdd vss rocmac_bias_replica
+xrep14 vbias vbias vdd vss rocmac_bias_replica
+xrep15 vbias vbias vdd vss rocmac_bias_replica
+xdiode vref_clamp vref_clamp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iaux vref_clamp vss {iaux}
+.ends rocmac_bias
+
+* read port with its switch always on, diode connected
+.subckt rocmac_bias_replica top gate vdd vss
+xsw  top vdd mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsrc mid gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends rocmac_bias_replica
