@@ -78,6 +78,9 @@ iprobe_dac    0 dac_out    dc 0 ac 0
 foreach state 0 1
   alterparam heavy=$state
   reset
+  op
+  let node_v = v(node)
+  set bias_$state = $curplot
   foreach loop clamp mirror dac
 
     * voltage injection, then current injection
@@ -104,23 +107,26 @@ foreach state 0 1
   end
 end
 
-* figures
-let pm_mac0_deg    = {$result_clamp_0}.pm
-let pm_mac16_deg   = {$result_clamp_1}.pm
-let pm_mirror_mac0 = {$result_mirror_0}.pm
-let pm_mirror_mac16 = {$result_mirror_1}.pm
-let pm_dac_word0   = {$result_dac_0}.pm
-let pm_dac_word23  = {$result_dac_1}.pm
-let pm_mirror_deg  = (pm_mirror_mac0 + pm_mirror_mac16 - abs(pm_mirror_mac0 - pm_mirror_mac16))/2
-let pm_dac_deg     = (pm_dac_word0 + pm_dac_word23 - abs(pm_dac_word0 - pm_dac_word23))/2
+* figures, the mirror and DAC margins as the worse of their two states
+let pm_mac0_deg         = {$result_clamp_0}.pm
+let pm_mac16_deg        = {$result_clamp_1}.pm
+let pm_mirror_mac0      = {$result_mirror_0}.pm
+let pm_mirror_mac16     = {$result_mirror_1}.pm
+let pm_dac_word0        = {$result_dac_0}.pm
+let pm_dac_word23       = {$result_dac_1}.pm
+let pm_mirror_deg       = (pm_mirror_mac0 + pm_mirror_mac16 - abs(pm_mirror_mac0 - pm_mirror_mac16))/2
+let pm_dac_deg          = (pm_dac_word0 + pm_dac_word23 - abs(pm_dac_word0 - pm_dac_word23))/2
 let fu_clamp_mac0_mhz   = {$result_clamp_0}.fu_mhz
 let fu_clamp_mac16_mhz  = {$result_clamp_1}.fu_mhz
 let fu_mirror_mac0_mhz  = {$result_mirror_0}.fu_mhz
 let fu_mirror_mac16_mhz = {$result_mirror_1}.fu_mhz
 let fu_dac_word0_mhz    = {$result_dac_0}.fu_mhz
 let fu_dac_word23_mhz   = {$result_dac_1}.fu_mhz
+let node_mac0_v         = {$bias_0}.node_v
+let node_mac16_v        = {$bias_1}.node_v
 print pm_mac0_deg pm_mac16_deg pm_mirror_deg pm_dac_deg
 print pm_mirror_mac0 pm_mirror_mac16 pm_dac_word0 pm_dac_word23
 print fu_clamp_mac0_mhz fu_clamp_mac16_mhz fu_mirror_mac0_mhz fu_mirror_mac16_mhz fu_dac_word0_mhz fu_dac_word23_mhz
+print node_mac0_v node_mac16_v
 .endc
 .end

@@ -45,8 +45,8 @@ def row_lines(row):
 def main():
     ports = " ".join(f"wwl{row}" for row in ROWS) + "\n+ " + " ".join(f"act{row}" for row in ROWS)
     lines = [HEADER, f".subckt rocmac_rows {ports}\n+ wbl wblb vdd vss mac=0 tw=100n ta=500n rsrc=500", ""]
-    lines += ["* bit lines: 1 for the first write, 0 for the second",
-              f"vwbl wbl_s vss pwl(0 {{vdd}} {{tw+125n}} {{vdd}} {{tw+125n+{EDGE}}} 0)",
+    lines += ["* bit lines: 1 for the first write, 0 for the second, low before and after",
+              f"vwbl wbl_s vss pwl(0 0 {{tw-10n}} 0 {{tw-10n+{EDGE}}} {{vdd}} {{tw+125n}} {{vdd}} {{tw+125n+{EDGE}}} 0)",
               "rwbl wbl_s wbl {rsrc}",
               f"vwblb wblb_s vss pwl(0 0 {{tw+125n}} 0 {{tw+125n+{EDGE}}} {{vdd}} {{tw+275n}} {{vdd}} {{tw+275n+{EDGE}}} 0)",
               "rwblb wblb_s wblb {rsrc}", ""]

@@ -7,7 +7,9 @@
 * mirrors the auxiliary current into both amplifier loads.
 
 .subckt rocmac_bias vbias vref_clamp vdd vss iref=16u iaux=1.5u
-ibias vdd vbias {iref}
+* Both references have a compliance of about 0.2 V, so that at power-up
+* neither drives its node past a rail.
+bref vdd vbias i = {iref}*(1 - exp(-max(v(vdd) - v(vbias), 0)/0.05))
 xrep0  vbias vbias vdd vss rocmac_bias_replica
 xrep1  vbias vbias vdd vss rocmac_bias_replica
 xrep2  vbias vbias vdd vss rocmac_bias_replica
@@ -25,7 +27,7 @@ xrep13 vbias vbias vdd vss rocmac_bias_replica
 xrep14 vbias vbias vdd vss rocmac_bias_replica
 xrep15 vbias vbias vdd vss rocmac_bias_replica
 xdiode vref_clamp vref_clamp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iaux vref_clamp vss {iaux}
+baux vref_clamp vss i = {iaux}*(1 - exp(-max(v(vref_clamp) - v(vss), 0)/0.05))
 .ends rocmac_bias
 
 * read port with its switch always on, diode connected

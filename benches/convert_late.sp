@@ -1,0 +1,15 @@
+Rocmac convert bench: weights and tm changed at the two-period limit
+* ============================================================================
+* convert_late.sp   Conversion with the last write and tm at the limit
+* ============================================================================
+
+* Rows active from 20 ns, the write of every row ends at 450 ns and tm
+* falls at 450 ns, exactly two periods before start.
+.param tw = 350n
+.param tact = 20n
+.param tstart = 650n
+.param tm0 = 1
+.param ttm = 450n
+
+.include benches/lib/convert.spice
+.end

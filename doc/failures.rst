@@ -1,0 +1,96 @@
+.. ============================================================================
+.. failures.rst   Design failures met, with cause and fix
+.. ============================================================================
+
+Design failures
+===============
+
+Each entry names the block, what went wrong, why, and what changed. Figures
+are from schematic simulations of the named bench at the named corner.
+
+Weight cell and bitline clamp
+-----------------------------
+
+1. **Metastable weight in the unit bench.** At fs an operating point found
+   the cell's latch at q = qb = 0.81 V, so the read switch was half on and
+   the unit current read 16 % low. The weight is now written through the
+   write port in a transient, as in every other bench.
+
+2. **Drain sensitivity hidden by the solver.** With the default reltol of
+   1e-3 the unit current moved by -0.06 % for 50 mV on the drain, against
+   +0.35 % from an operating point. The unit bench runs at reltol 1e-6.
+
+3. **Clamp amplifier driven to ground by a row step.** Fifteen rows switching
+   on together dipped vbias from 0.62 to 0.39 V and kicked rbl up to 0.7 V.
+   The auxiliary amplifier then pulled amp to vss, and its 1.5 uA load needed
+   some 400 ns to bring it back, so MAC 15 converted to 16 at tt. The
+   amplifier's source now sits on a sink of four read sources on vbias,
+   which bounds its pull-down current to about 2.7 times its bias. amp stays
+   within 0.1 V through the step and rbl settles within 2 mV in 250 ns.
+
+Benches
+-------
+
+4. **Bias generator past the rail at power-up.** The bench's ideal 16 uA
+   reference drove vbias above the rising supply, and the start-up transient
+   stopped at 17 ns with a time step too small. Both bench references now
+   have a compliance of about 0.2 V below their rail.
+
+5. **Running maximum in the control language.** ``max(a, b)`` in an ngspice
+   ``let`` is not a pairwise maximum, so the release figure read 9.6 mV
+   instead of 10.0 mV. The convert bench compares with ``if``.
+
+SAR controller views
+--------------------
+
+6. **Undriven outputs after mapping.** Yosys had no pin directions for the
+   kit's flip-flops and reported 11 undriven outputs. The Liberty file is now
+   read with ``read_liberty -lib`` before elaboration.
+
+7. **Ringing on unloaded kit inverters.** The kit's cell netlists carry no
+   junction areas, so an unloaded ``inv_2`` output rang 0.28 V past the rail
+   at ss. The benches load code and done with 10 fF.
+
+Comparator and latch
+--------------------
+
+8. **Sink with a stored gate.** The first push-pull sink had its gate on a
+   capacitor refreshed to nbias. A refresh while the node was high stored
+   that level, and the node stayed at vdd. The sink is now diode-connected
+   devices copied from the reference branch, with no state.
+
+9. **Follower gate collapse.** The follower gate node fell about 0.4 V when
+   the reset switch met a node railed at 0 V. Smaller followers and a 100 fF
+   capacitor on the gate node fixed it.
+
+10. **Reset switch starved.** A plain nfet_01v8 switch was starved by body
+    effect near 0.85 V at 1.62 V, and an lvt nfet alone could not carry
+    +7.5 uA near 1 V at sf. The switch is a transmission gate with four sink
+    diodes behind it.
+
+11. **Slow hold node at sf.** Sink diodes of L = 6 um put about 100 fF on the
+    hold node and left -24 mV of settling error at +7.5 uA. They are now
+    L = 3 um at twice the current density.
+
+12. **Charge injection at release.** Releasing the reset moved the node by
+    -12.5 mV, a systematic offset of +91 nA. A dummy switch balanced against
+    the transmission gate brought it within +-11 nA.
+
+13. **Kickback on the preamplifier.** Closing the latch tail pulled the
+    preamplifier outputs down about 0.7 V, and the latch decided wrongly near
+    threshold. A 50 fF capacitor on each preamplifier output absorbs it.
+
+14. **Latch hysteresis.** Set-reset NAND gates on the latch nodes loaded them
+    unequally, giving up to +-19 mV of hysteresis. Equal inverters and a NOR
+    set-reset latch reduced it to +-1 to 3 mV.
+
+15. **Late bias start-up.** The start-up pull-up, gated by nbias, coupled up
+    with vdd and switched itself off before the core conducted. Its gate now
+    sits on vss, and the kick pulls pbias down.
+
+16. **No model above L = 20 um.** A single 0.42/40 pfet had no model bin.
+    Two 0.42/20 devices in series replace it.
+
+17. **t_d too long.** With L = 8 um in the delay stages t_d reached 10.4 ns
+    at ss and 85 C. L = 7.5 um gives 3.6 to 9.3 ns over corners and
+    crossings.
