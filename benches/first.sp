@@ -117,14 +117,16 @@ set offset = "$&offset"
 
 * Residue of a falling step: MAC 16 until 50 ns, then MAC 0. The word-0
 * trial of a conversion started two periods later integrates 700 to 750 ns
-* after the step, so the current is read in the reset just before it.
+* after the step, so the current is read in the reset just before it. The
+* current through the 0 V source rings from point to point under the
+* trapezoidal rule, so it is averaged over the reset.
 delete all
 alter @vact0[pwl] = [ 0 $vsup 50n $vsup 50.2n 0 ]
 alter @vrest[pwl] = [ 0 $vsup 50n $vsup 50.2n 0 ]
 alter iinj dc = 0
 save i(vconv)
 tran 1n 760n
-meas tran iconv_fall find i(vconv) at=745n
+meas tran iconv_fall avg i(vconv) from=725n to=748n
 
 let t0_lsb = $t0
 let offset_lsb = $offset
