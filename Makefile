@@ -16,10 +16,13 @@ include rtl/rules.mk
 # build
 # ----------------------------------------------------------------------------
 
-views: sar_ctrl_views benches/lib/rows.spice
+views: sar_ctrl_views benches/lib/rows.spice cells/rocmac_core.spice
 
 benches/lib/rows.spice: scripts/type_rows.py
 	$(PYTHON) scripts/type_rows.py
+
+cells/rocmac_core.spice cells/rocmac_column.spice &: scripts/type_levels.py
+	$(PYTHON) scripts/type_levels.py
 
 # ----------------------------------------------------------------------------
 # conversion of every MAC value at typical
@@ -34,7 +37,7 @@ convert: views
 # ----------------------------------------------------------------------------
 
 deps:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
