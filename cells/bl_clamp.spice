@@ -5,8 +5,11 @@
 .subckt bl_clamp rbl mir amp gate vbias vref_clamp vdd vss
 
 * cascode and auxiliary amplifier
+* Sized by the regulated-cascode analysis of Fundamentals of Analog VLSI
+* Design, Exercise 5, section 2: an auxiliary gain of about 80 holds rbl
+* within 2 mV while the cascode's VGS moves some 130 mV from 1 to 17 units.
 xcas  mir  gate rbl vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58   $ weak inversion at one unit for gm, moderate at 17
-xaux  amp  rbl  lim vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58   $ its VGS sets rbl, 0.4 V at ff 85 C
+xaux  amp  rbl  lim vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58   $ its VGS sets rbl, 0.42 V at ff 85 C
 xload amp  vref_clamp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ copies the bench's auxiliary current, long for gain
 xcc   amp  vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                 $ dominant pole, f_u under 0.45 of gm(cas)/C_bl
 
