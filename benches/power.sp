@@ -45,12 +45,25 @@ ccode0 code0 0 10f
 cdone done 0 10f
 
 .control
-save i(vdd) v(vdd) v(done)
+save i(vdd) v(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 1n 2.41u
 * two whole conversions of six clkd periods each
 meas tran charge integ i(vdd) from=1.2u to=2.4u
 meas tran vsupply find v(vdd) at=2.4u
 let total_uw = 1e6*vsupply*abs(charge)/1.2u
-print total_uw
+
+* The figure stands only for a column that converts: code 16 held at the
+* end of the window, else it is voided with an impossible value.
+meas tran c4 find v(code4) at=2.4u
+meas tran c3 find v(code3) at=2.4u
+meas tran c2 find v(code2) at=2.4u
+meas tran c1 find v(code1) at=2.4u
+meas tran c0 find v(code0) at=2.4u
+let half = vsupply/2
+let code = 16*(c4 gt half) + 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
+if code ne 16
+  let total_uw = 1e6
+end
+print total_uw code
 .endc
 .end

@@ -65,7 +65,14 @@ meas tran vsupply find v(vdd) at=1.3u
 let half = vsupply/2
 let code = 16*(c4 gt half) + 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 meas tran macval find v(macv) at=1.3u
+meas tran doneval find v(done) at=1.3u
 let code_error = abs(code - macval)
+
+* A conversion that never ends leaves the reset code, which MAC 0 would
+* take for a pass.
+if doneval < half
+  let code_error = 99
+end
 print code code_error
 
 * vbias at each decision against its level before act, and the node minus
