@@ -16,6 +16,6 @@ xax_qb  wblb wwl qb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.185
 
 * read port
 xrd_sw  rbl q   mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ few mV at 1 uA, longer for low off-leakage
-xrd_src mid rwl vss vss sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16   as=1.16   pd=8.58 ps=8.58   $ 16 um2 unit source, about 1.5 % sigma
+xrd_src mid rwl vss vss sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45   as=1.45   pd=10.58 ps=10.58 $ 25 um2 unit source, 1.1 % sigma, under 0.3 % per 50 mV
 
 .ends cim_cell

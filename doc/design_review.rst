@@ -14,8 +14,8 @@ each finding with its failing case, its severity, the fix taken into the
 design, and the run that covers it with that run's result.
 
 Unless a row says otherwise, results are from the schematic netlists in
-``signoff run signoff/rocmac.toml`` of 2026-12-25 (8 cores, 7.7 min wall,
-59 core-minutes), which ended in SIGNOFF OPEN. The core is not drawn yet, so
+``signoff run signoff/rocmac.toml`` of 2026-12-25 (8 cores, 8.9 min wall,
+68 core-minutes), which ended in SIGNOFF OPEN. The core is not drawn yet, so
 no figure below comes from an extracted layout.
 
 2 First review
@@ -38,8 +38,8 @@ The table lists findings DR-1 to DR-11.
      - serious
      - The mirror's gate line is driven from mir by an lvt source follower
        on eight replica units.
-     - inl bench, row cascode_margin: mir - rbl 371 mV (sf) and 418 mV
-       (ss), less VDSsat 297 and 342 mV, at least 150 mV. Met. convert at
+     - inl bench, row cascode_margin: mir - rbl 372 mV (sf) and 418 mV
+       (ss), less VDSsat 297 and 343 mV, at least 150 mV. Met. convert at
        MAC 16 at ss and sf: met. pm_mirror 66.0 to 68.8 deg: met.
    * - DR-2
      - Switching 16 rows on dips vbias and removes the bit-4 margin at
@@ -47,11 +47,11 @@ The table lists findings DR-1 to DR-11.
      - serious
      - Bench vbias from 16 replicas on 16 uA, act two periods ahead of
        start. The dip still kicked rbl up and drove the clamp amplifier to
-       vss (Design failures, item 3), so the amplifier's sink is now
+       vss (Design failures, item 4), so the amplifier's sink is now
        limited to four read sources on vbias.
      - convert at MAC 16 with all rows stepping two periods before start,
-       every corner: code right, vbias at the decisions within 4.9 to
-       6.2 mV of its level before act. startup at every corner: met.
+       every corner: code right, vbias at the decisions within 4.4 to
+       6.0 mV of its level before act. startup at every corner: met.
    * - DR-3
      - MAC 8 after a -7.5 unit trial: the node left reset too low and bit 3
        read 0.
@@ -69,33 +69,32 @@ The table lists findings DR-1 to DR-11.
      - serious
      - Regulated DAC drain with the clamp's devices; its amplifier and sink
        limit are sized so the drain sits at rbl.
-     - Row dac_drain: 0.57 to 1.63 mV over words 0 to 23, at most 5 mV.
-       Met. convert at MAC 15 and 16 at ff and ss: met. pm_dac 78.8 to
-       81.0 deg: met.
+     - Row dac_drain: 0.76 to 1.89 mV over words 0 to 23, at most 5 mV.
+       Met. convert at MAC 15 and 16 at ff and ss: met. pm_dac 78.5 to
+       81.5 deg: met.
    * - DR-5
      - MAC 0: the loop rule gave 21 to 45 deg with the auxiliary gate and
        the compensation counted.
      - major
      - Each loop designed to f_u at most 0.45 of its second pole at its
        lightest state.
-     - loop bench, every corner: pm_mac0 82.9 to 84.2 deg, pm_mac16 91.5
-       to 91.9 deg. Met on the schematic core with an estimated bitline;
+     - loop bench, every corner: pm_mac0 83.5 to 84.9 deg, pm_mac16 92.7
+       to 93.5 deg. Met on the schematic core with an estimated bitline;
        the extracted bitline is open until the core is drawn.
    * - DR-6
      - ff, 85 C: rbl falls while the read source's VDSsat grows.
      - major
-     - Headroom checked at both ends; rbl is 0.42 V at ff, 85 C.
-     - Row unit_drain, unit current at rbl + 50 mV against rbl: 0.30 % at
-       ff and 0.36 % at fs, at most 0.3 %. Not met, and listed in
-       signoff/pending. The same figure is about 0.35 % at tt, so it is the
-       4/4 source's own output conductance. Attempt 1: 4/4 source, 0.30 and
-       0.36 %. Attempt 2: a 5/5 source in a design run, 0.26 and 0.32 %.
+     - Headroom checked at both ends; rbl is 0.42 V at ff, 85 C. The 4/4
+       read source moved 0.30 to 0.37 % for 50 mV at every corner, so every
+       unit source and replica is now 5/5 (Design failures, item 3).
+     - Row unit_drain, unit current at rbl + 50 mV against rbl: 0.26 % at
+       fs and 0.28 % at ff, at most 0.3 %. Met.
    * - DR-7
      - Worst of 16 samples at 5 corners reached 0.46 LSB against 0.4.
      - major
      - Standing cell and sinks at four unit areas, half unit as two unit
        devices in series, mirror devices of 60 um2.
-     - first bench, 16 samples at 5 corners: worst 0.112 LSB (fs, sample
+     - first bench, 16 samples at 5 corners: worst 0.111 LSB (fs, sample
        15), at most 0.4. Met. The comparator's offset is the flip current
        of its own decisions at word 0.
    * - DR-8
@@ -105,22 +104,23 @@ The table lists findings DR-1 to DR-11.
        up; rbl a port of the core.
      - loop bench probes only block ports. With the clamp's compensation
        cut from 16 x 16 to 2 x 2 um (design run, tt), pm_mac0 fell from
-       83.6 to 36.0 deg. The extracted core is open.
+       83.6 to 36.0 deg (design run with the earlier 4/4 sources). The extracted
+       core is open.
    * - DR-9
      - At 12 ms a timepoint the plan took 62 to 80 minutes on 2 cores.
      - major
      - Rows of equal weight written together, transients end after done,
        DC sweeps for static figures.
-     - 209 runs, 59 core-minutes before planted faults; see the README for
+     - 209 runs, 68 core-minutes before planted faults; see the README for
        each bench.
    * - DR-10
      - Power-up leaves the weights in any state and the latch unsettled.
      - major
      - rst_n held to 90 % supply, one write, all rows active, start two
        periods later; judged at a right code and a settled rbl.
-     - startup, every corner: 1.06 to 1.08 us, at most 2 us. Met.
+     - startup, every corner: 1.08 to 1.10 us, at most 2 us. Met.
        startup_mixed (MAC 8, mixed weights), every corner: 1.05 to
-       1.06 us. Met.
+       1.07 us. Met.
    * - DR-11
      - The kit's sf section is fast N, slow P, against its header.
      - minor
@@ -164,10 +164,11 @@ nothing. Each case was run with the shortest bench that shows it.
        offset.
      - Offset defined as the flip current of the latch's decisions at
        word 0, by bisection over strobes, mismatch on.
-     - first bench, 16 samples at 5 corners: offset within 0.038 LSB.
+     - first bench, 16 samples at 5 corners: offset within 0.042 LSB.
    * - R2-5
      - The model's gain sigma leaves out the mirror's mismatch.
      - The model, not built yet, gives each column a random mirror gain and
        random DAC cells.
      - Mirror gain sigma from a mismatch run at tt (100 samples, design
-       run): 2.0 % at one unit, 1.23 % at 17 units. Model open.
+       run, before the change to 5/5 sources, which leaves the mirror devices
+       as they were): 2.0 % at one unit, 1.23 % at 17 units. Model open.

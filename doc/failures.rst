@@ -13,14 +13,22 @@ Weight cell and bitline clamp
 
 1. **Metastable weight in the unit bench.** At fs an operating point found
    the cell's latch at q = qb = 0.81 V, so the read switch was half on and
-   the unit current read 16 % low. The weight is now written through the
-   write port in a transient, as in every other bench.
+   the unit current read 16 % low. The weight is now held by an open write
+   port, so the operating point is unique.
 
-2. **Drain sensitivity hidden by the solver.** With the default reltol of
-   1e-3 the unit current moved by -0.06 % for 50 mV on the drain, against
-   +0.35 % from an operating point. The unit bench runs at reltol 1e-6.
+2. **Drain sensitivity lost in a transient.** Measured in a transient, the
+   unit current's change for 50 mV on the drain scattered from -0.06 % to
+   0.36 % with the solver's tolerance and the corner, where operating points
+   give 0.30 to 0.37 % at every corner. The unit bench uses two operating
+   points.
 
-3. **Clamp amplifier driven to ground by a row step.** Fifteen rows switching
+3. **Read source too short for the drain rule.** The 4/4 read source moved
+   0.30 to 0.37 % for 50 mV on its drain, over the 0.3 % of the design
+   review's headroom row at ff and fs. Every unit source and replica is now
+   5/5 (the same current density, so vbias barely moves), which gives 0.26
+   to 0.30 % and a unit sigma of 1.1 %. A 6/6 source gave 0.24 to 0.27 %.
+
+4. **Clamp amplifier driven to ground by a row step.** Fifteen rows switching
    on together dipped vbias from 0.62 to 0.39 V and kicked rbl up to 0.7 V.
    The auxiliary amplifier then pulled amp to vss, and its 1.5 uA load needed
    some 400 ns to bring it back, so MAC 15 converted to 16 at tt. The
@@ -31,16 +39,16 @@ Weight cell and bitline clamp
 Benches
 -------
 
-4. **Bias generator past the rail at power-up.** The bench's ideal 16 uA
+5. **Bias generator past the rail at power-up.** The bench's ideal 16 uA
    reference drove vbias above the rising supply, and the start-up transient
    stopped at 17 ns with a time step too small. Both bench references now
    have a compliance of about 0.2 V below their rail.
 
-5. **Running maximum in the control language.** ``max(a, b)`` in an ngspice
+6. **Running maximum in the control language.** ``max(a, b)`` in an ngspice
    ``let`` is not a pairwise maximum, so the release figure read 9.6 mV
    instead of 10.0 mV. The convert bench compares with ``if``.
 
-6. **Ringing branch current.** The current through a 0 V source between
+7. **Ringing branch current.** The current through a 0 V source between
    the mirror's conversion output and the node alternated between 0.36 and
    1.54 uA from one time point to the next under the trapezoidal rule,
    while the output device carried 0.955 uA. Read at one instant it showed a
@@ -48,88 +56,88 @@ Benches
    bench now averages that current over the reset phase, and reads 0.005
    to 0.022 LSB.
 
-7. **Weights flipped by a second operating point.** Weights set by
+8. **Weights flipped by a second operating point.** Weights set by
    ``.nodeset`` flipped to 0 in the loop bench's second operating point, so
    MAC 16 drew 4.7 uA at sf. The DC benches hold the write port open.
 
 Mirror and DAC
 --------------
 
-8. **Input cascode in triode.** A plain nfet_01v8 follower needs a VGS near
+9. **Input cascode in triode.** A plain nfet_01v8 follower needs a VGS near
    0.72 V, which pushed the mirror's input cascode into triode at MAC 0 and
    raised the gain by 5 % at fs. The follower is an lvt 40/0.35 in weak
    inversion.
 
-9. **Mirror loop margin at MAC 16.** With four follower units and 0.8 pF on
+10. **Mirror loop margin at MAC 16.** With four follower units and 0.8 pF on
    mir the loop had 41 deg at MAC 16, because the follower's pole on the
    gate line sat near 18 MHz. Eight units and 2.2 pF give 66 deg or more.
 
-10. **Mirror gain sigma.** Mirror devices of 45 um2 gave 2.3 % gain sigma at
+11. **Mirror gain sigma.** Mirror devices of 45 um2 gave 2.3 % gain sigma at
     one unit. They are 60 um2 (34/1.75), for 2.0 %.
 
-11. **DAC drain after a railed trial.** With the clamp's compensation copied,
+12. **DAC drain after a railed trial.** With the clamp's compensation copied,
     the DAC drain was 4 mV high at the end of a reset after a railed trial.
     The DAC's capacitor is smaller than the clamp's.
 
-12. **DAC drain off rbl.** Once the clamp's amplifier had its sink limit, an
+13. **DAC drain off rbl.** Once the clamp's amplifier had its sink limit, an
     unlimited DAC amplifier sat 28 mV off rbl, and a copied four-unit limit
     left the drain 18 to 23 mV high after reset. An eight-unit limit with a
     7/1 amplifier fixes both.
 
-13. **Test sink with test mode off.** With tm low the sink on test_out still
+14. **Test sink with test mode off.** With tm low the sink on test_out still
     drew 0.95 uA from the tester. tm now switches it off.
 
 SAR controller views
 --------------------
 
-14. **Undriven outputs after mapping.** Yosys had no pin directions for the
+15. **Undriven outputs after mapping.** Yosys had no pin directions for the
    kit's flip-flops and reported 11 undriven outputs. The Liberty file is now
    read with ``read_liberty -lib`` before elaboration.
 
-15. **Ringing on unloaded kit inverters.** The kit's cell netlists carry no
+16. **Ringing on unloaded kit inverters.** The kit's cell netlists carry no
    junction areas, so an unloaded ``inv_2`` output rang 0.28 V past the rail
    at ss. The benches load code and done with 10 fF.
 
 Comparator and latch
 --------------------
 
-16. **Sink with a stored gate.** The first push-pull sink had its gate on a
+17. **Sink with a stored gate.** The first push-pull sink had its gate on a
    capacitor refreshed to nbias. A refresh while the node was high stored
    that level, and the node stayed at vdd. The sink is now diode-connected
    devices copied from the reference branch, with no state.
 
-17. **Follower gate collapse.** The follower gate node fell about 0.4 V when
+18. **Follower gate collapse.** The follower gate node fell about 0.4 V when
    the reset switch met a node railed at 0 V. Smaller followers and a 100 fF
    capacitor on the gate node fixed it.
 
-18. **Reset switch starved.** A plain nfet_01v8 switch was starved by body
+19. **Reset switch starved.** A plain nfet_01v8 switch was starved by body
     effect near 0.85 V at 1.62 V, and an lvt nfet alone could not carry
     +7.5 uA near 1 V at sf. The switch is a transmission gate with four sink
     diodes behind it.
 
-19. **Slow hold node at sf.** Sink diodes of L = 6 um put about 100 fF on the
+20. **Slow hold node at sf.** Sink diodes of L = 6 um put about 100 fF on the
     hold node and left -24 mV of settling error at +7.5 uA. They are now
     L = 3 um at twice the current density.
 
-20. **Charge injection at release.** Releasing the reset moved the node by
+21. **Charge injection at release.** Releasing the reset moved the node by
     -12.5 mV, a systematic offset of +91 nA. A dummy switch balanced against
     the transmission gate brought it within +-11 nA.
 
-21. **Kickback on the preamplifier.** Closing the latch tail pulled the
+22. **Kickback on the preamplifier.** Closing the latch tail pulled the
     preamplifier outputs down about 0.7 V, and the latch decided wrongly near
     threshold. A 50 fF capacitor on each preamplifier output absorbs it.
 
-22. **Latch hysteresis.** Set-reset NAND gates on the latch nodes loaded them
+23. **Latch hysteresis.** Set-reset NAND gates on the latch nodes loaded them
     unequally, giving up to +-19 mV of hysteresis. Equal inverters and a NOR
     set-reset latch reduced it to +-1 to 3 mV.
 
-23. **Late bias start-up.** The start-up pull-up, gated by nbias, coupled up
+24. **Late bias start-up.** The start-up pull-up, gated by nbias, coupled up
     with vdd and switched itself off before the core conducted. Its gate now
     sits on vss, and the kick pulls pbias down.
 
-24. **No model above L = 20 um.** A single 0.42/40 pfet had no model bin.
+25. **No model above L = 20 um.** A single 0.42/40 pfet had no model bin.
     Two 0.42/20 devices in series replace it.
 
-25. **t_d too long.** With L = 8 um in the delay stages t_d reached 10.4 ns
+26. **t_d too long.** With L = 8 um in the delay stages t_d reached 10.4 ns
     at ss and 85 C. L = 7.5 um gives 3.6 to 9.3 ns over corners and
     crossings.

@@ -33,5 +33,5 @@ baux vref_clamp vss i = {iaux}*(1 - exp(-max(v(vref_clamp) - v(vss), 0)/0.05))
 * read port with its switch always on, diode connected
 .subckt rocmac_bias_replica top gate vdd vss
 xsw  top vdd mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsrc mid gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrc mid gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends rocmac_bias_replica

@@ -26,7 +26,7 @@ wwl[15:0], wbl, wblb -------------------------+--> cim_cell x16, dummy at each e
 
 | Block | File | Function |
 |---|---|---|
-| cim_cell | cells/cim_cell.spice | 6T storage, read switch on the weight, 4/4 read source on rwl |
+| cim_cell | cells/cim_cell.spice | 6T storage, read switch on the weight, 5/5 read source on rwl |
 | rwl_driver | cells/rwl_driver.spice | passes vbias to rwl while act is high |
 | bl_clamp | cells/bl_clamp.spice | regulated cascode from rbl to mir, current-limited auxiliary amplifier, standing unit |
 | out_mirror | cells/out_mirror.spice | mirror input driven by an NMOS follower, conversion and test outputs, test-pin sink |
@@ -47,18 +47,18 @@ The table below is signoff's `spec/table.md` from `signoff run signoff/rocmac.to
 |---|---|---|---|---|---|---|---|
 | Code error of the whole column, every MAC value, weights written and read through the column | at most 0 | 0 | LSB | tt mac=0 | 0 | 0 | met on the schematic |
 | Code error of the whole column at MAC 0, 1, 5, 10, 15 and 16, every corner | at most 0 | 0 | LSB | tt mac=0 | 0 | 0 | met on the schematic |
-| INL over MAC 0 to 16, untrimmed, column with the extracted core | at most 0.5 | 0.041117 | LSB | fs | 0.012721 | 0.041117 | met on the schematic |
-| INL at typical, column with the extracted core (stretch) | at most 0.25 | 0.034886 | LSB | tt | 0.034886 | 0.034886 | met on the schematic (stretch) |
-| Bitline shift between MAC 0 and MAC 16, extracted core | at most 10 | 1.958 | mV | fs | 1.5023 | 1.958 | met on the schematic |
-| Clamp loop phase margin at MAC 0, loaded with the extracted bitline | at least 55 | 82.916 | deg | ff | 82.916 | 84.248 | met on the schematic |
-| Clamp loop phase margin at MAC 16, loaded with the extracted bitline | at least 55 | 91.476 | deg | ss | 91.476 | 91.85 | met on the schematic |
-| Phase margin of the mirror's level-shifted input loop, worse of MAC 0 and MAC 16 | at least 55 | 66.037 | deg | ff | 66.037 | 68.8 | met on the schematic |
-| Phase margin of the DAC drain's regulated cascode, worse of words 0 and 23 | at least 55 | 78.774 | deg | ff | 78.774 | 81.006 | met on the schematic |
-| Power-up with all rows active: supply at 90 % to a settled bitline and a right code | at most 2 | 1.0768 | us | fs | 1.0625 | 1.0768 | met on the schematic |
-| Unit-current mismatch sigma over mean, mismatch run at typical | at most 0.03 | 0.013676 |  | tt, sigma/mean of 30 samples | 0.013676 | 0.013676 | met on the schematic |
-| First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.11199 | LSB | fs sample 15 | 0.004152 | 0.11199 | met on the schematic |
-| Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.17092 | %FS | ss | 0.085101 | 0.17092 | met on the schematic |
-| Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 111.04 | uW | tt | 111.04 | 111.04 | met on the schematic |
+| INL over MAC 0 to 16, untrimmed, column with the extracted core | at most 0.5 | 0.038949 | LSB | fs | 0.0096895 | 0.038949 | met on the schematic |
+| INL at typical, column with the extracted core (stretch) | at most 0.25 | 0.03224 | LSB | tt | 0.03224 | 0.03224 | met on the schematic (stretch) |
+| Bitline shift between MAC 0 and MAC 16, extracted core | at most 10 | 1.9534 | mV | fs | 1.4982 | 1.9534 | met on the schematic |
+| Clamp loop phase margin at MAC 0, loaded with the extracted bitline | at least 55 | 83.477 | deg | fs | 83.477 | 84.865 | met on the schematic |
+| Clamp loop phase margin at MAC 16, loaded with the extracted bitline | at least 55 | 92.661 | deg | ss | 92.661 | 93.466 | met on the schematic |
+| Phase margin of the mirror's level-shifted input loop, worse of MAC 0 and MAC 16 | at least 55 | 65.957 | deg | ff | 65.957 | 68.779 | met on the schematic |
+| Phase margin of the DAC drain's regulated cascode, worse of words 0 and 23 | at least 55 | 78.466 | deg | ff | 78.466 | 81.46 | met on the schematic |
+| Power-up with all rows active: supply at 90 % to a settled bitline and a right code | at most 2 | 1.0975 | us | fs | 1.076 | 1.0975 | met on the schematic |
+| Unit-current mismatch sigma over mean, mismatch run at typical | at most 0.03 | 0.010798 |  | tt, sigma/mean of 30 samples | 0.010798 | 0.010798 | met on the schematic |
+| First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.11108 | LSB | fs sample 15 | 0.005925 | 0.11108 | met on the schematic |
+| Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.1701 | %FS | ss | 0.085558 | 0.1701 | met on the schematic |
+| Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 111.46 | uW | tt | 111.46 | 111.46 | met on the schematic |
 | Largest INL difference between the model and the transistors over MAC 0 to 16 | at most 0.2 |  | LSB |  |  |  | not measured |
 | Column-to-column gain-error sigma over 200 model columns (stretch) | at most 1 |  | % |  |  |  | not measured (stretch) |
 | Self-checking bench of the SAR controller around the model | at most 0 |  |  |  |  |  | not measured |
@@ -68,11 +68,11 @@ The table below is signoff's `spec/table.md` from `signoff run signoff/rocmac.to
 | Detailed-route violations of the SAR controller | at most 0 |  |  |  |  |  | not measured |
 | Code error at MAC 7, 8, 9, 11 and 12, close decisions after a railed trial, every corner | at most 0 | 0 | LSB | tt mac=7 | 0 | 0 | met on the schematic |
 | Code error with the weight write and a tm change ending exactly two periods before start | at most 0 | 0 | LSB | tt mac=15 | 0 | 0 | met on the schematic |
-| Node minus reset level at each release of a trial within half a unit, after railed trials | at most 10 | 4.25 | mV | ss mac=8 | 0.473 | 4.25 | met on the schematic |
-| DAC common drain minus rbl over words 0 to 23 | at most 5 | 1.632 | mV | ss | 0.57104 | 1.632 | met on the schematic |
-| mir - rbl less the clamp cascode's VDSsat at MAC 16 | at least 150 | 296.63 | mV | sf | 296.63 | 342.45 | met on the schematic |
-| Unit current at rbl + 50 mV against rbl | at most 0.3 | 0.35872 | % | fs | 0.30111 | 0.35872 | missed on the schematic |
-| Power-up with mixed weights and activations (MAC 8) to a settled bitline and a right code | at most 2 | 1.0573 | us | fs | 1.0458 | 1.0573 | met on the schematic |
+| Node minus reset level at each release of a trial within half a unit, after railed trials | at most 10 | 4.245 | mV | ss mac=8 | 0.4688 | 4.245 | met on the schematic |
+| DAC common drain minus rbl over words 0 to 23 | at most 5 | 1.8854 | mV | ss | 0.76328 | 1.8854 | met on the schematic |
+| mir - rbl less the clamp cascode's VDSsat at MAC 16 | at least 150 | 296.96 | mV | sf | 296.96 | 342.83 | met on the schematic |
+| Unit current at rbl + 50 mV against rbl | at most 0.3 | 0.28119 | % | ff | 0.25869 | 0.28119 | met on the schematic |
+| Power-up with mixed weights and activations (MAC 8) to a settled bitline and a right code | at most 2 | 1.0669 | us | fs | 1.0493 | 1.0669 | met on the schematic |
 
 Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The real-number model, the controller's Icarus bench and OpenROAD flow, the drawn core, the planted faults and the datasheet are not built yet.
 
@@ -91,21 +91,21 @@ Two commands build and check everything from source:
 
 ## 4 CI time
 
-The table below gives the core time of each bench in the run above (`scripts/bench_times.py`, single-thread runs, 8 cores shared). The whole run took 7.7 minutes of wall time and about 59 core-minutes, which is about 30 minutes on a 2-core machine.
+The table below gives the core time of each bench in the run above (`scripts/bench_times.py`, single-thread runs, 8 cores shared). The whole run took 8.9 minutes of wall time and about 68 core-minutes, which is about 35 minutes on a 2-core machine.
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| convert | 61 | 1406 | 23.1 |
-| convert_late | 10 | 204 | 20.4 |
-| first | 80 | 1178 | 14.7 |
-| inl | 5 | 106 | 21.1 |
-| loop | 5 | 22 | 4.5 |
-| power | 1 | 86 | 85.5 |
-| startup | 5 | 194 | 38.8 |
-| startup_mixed | 5 | 197 | 39.4 |
-| testpin | 5 | 149 | 29.8 |
-| unit | 32 | 13 | 0.4 |
-| all | 209 | 3555 | |
+| convert | 61 | 1371 | 22.5 |
+| convert_late | 10 | 273 | 27.3 |
+| first | 80 | 1462 | 18.3 |
+| inl | 5 | 137 | 27.4 |
+| loop | 5 | 28 | 5.5 |
+| power | 1 | 100 | 99.7 |
+| startup | 5 | 224 | 44.7 |
+| startup_mixed | 5 | 299 | 59.8 |
+| testpin | 5 | 165 | 33.0 |
+| unit | 32 | 10 | 0.3 |
+| all | 209 | 4068 | |
 
 ## 5 Repository
 
