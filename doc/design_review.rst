@@ -85,8 +85,9 @@ The table lists findings DR-1 to DR-11.
      - ff, 85 C: rbl falls while the read source's VDSsat grows.
      - major
      - Headroom checked at both ends; rbl is 0.42 V at ff, 85 C. The 4/4
-       read source moved 0.30 to 0.37 % for 50 mV at every corner, so every
-       unit source and replica is now 5/5 (Design failures, item 3).
+       read source moved 0.30 to 0.37 % for 50 mV over the corners (0.32 %
+       at ff), so every unit source and replica is now 5/5 (Design
+       failures, item 3).
      - Row unit_drain, unit current at rbl + 50 mV against rbl: 0.26 % at
        fs and 0.28 % at ff, at most 0.3 %. Met.
    * - DR-7

@@ -23,10 +23,11 @@ Weight cell and bitline clamp
    points.
 
 3. **Read source too short for the drain rule.** The 4/4 read source moved
-   0.30 to 0.37 % for 50 mV on its drain, over the 0.3 % of the design
-   review's headroom row at ff and fs. Every unit source and replica is now
-   5/5 (the same current density, so vbias barely moves), which gives 0.26
-   to 0.30 % and a unit sigma of 1.1 %. A 6/6 source gave 0.24 to 0.27 %.
+   0.30 to 0.37 % for 50 mV on its drain over the corners, and 0.32 % at ff,
+   over the 0.3 % of the design review's headroom row. Every unit source and
+   replica is now 5/5 (the same current density, so vbias barely moves),
+   which gives 0.26 to 0.30 % and a unit sigma of 1.1 %. A 6/6 source gave
+   0.24 to 0.27 %.
 
 4. **Clamp amplifier driven to ground by a row step.** Fifteen rows switching
    on together dipped vbias from 0.62 to 0.39 V and kicked rbl up to 0.7 V.
