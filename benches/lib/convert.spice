@@ -4,6 +4,7 @@
 
 .include benches/lib/bias.spice
 .include benches/lib/rows.spice
+.include benches/lib/loads.spice
 .include cells/rocmac_core.spice
 .include cells/rocmac_column.spice
 .include cells/sar_ctrl_cosim.spice
@@ -42,15 +43,7 @@ xcol vdd 0 clk rst_n start
 + wbl wblb tm vbias vref_clamp code4 code3 code2 code1 code0 done test_out rocmac_column
 
 * loads: tester on test_out, logic inputs on the code
-rtester test_out pin 1k
-ctester test_out 0 100p
-vpin pin 0 0.5
-ccode4 code4 0 10f
-ccode3 code3 0 10f
-ccode2 code2 0 10f
-ccode1 code1 0 10f
-ccode0 code0 0 10f
-cdone done 0 10f
+xloads test_out code4 code3 code2 code1 code0 done 0 rocmac_loads
 
 .control
 save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vbias) v(xcol.node) v(xcol.xcomp.hold) v(vdd) v(macv)
