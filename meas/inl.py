@@ -25,6 +25,7 @@ def figures(table, offset):
     rbl = table["vrbl"]
     drain = [abs(d - r) for d, r in zip(table["vdrain"], rbl)]
     unit = (column[16] - column[0]) / 16
+    dac_unit = (dac[16] - dac[0]) / 16
     return {
         "inl_lsb": abs(value),
         "inl_code": code,
@@ -33,6 +34,7 @@ def figures(table, offset):
         "dac_drain_mv": 1e3 * max(drain),
         "offset_lsb": offset / unit,
         "unit_ua": 1e6 * unit,
+        "gain_error_pct": 100 * (unit / dac_unit - 1),
     }
 
 

@@ -34,6 +34,12 @@ def test_gain_shift_and_drain_are_read_with_their_units():
     assert figures["inl_code"] == 15
     assert figures["bl_shift_mv"] == pytest.approx(2.0, rel=1e-9)
     assert figures["dac_drain_mv"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_gain_error_keeps_its_sign():
+    assert inl.figures(table(gain=0.99), 0.0)["gain_error_pct"] == pytest.approx(-1.0, rel=1e-9)
+    assert inl.figures(table(gain=1.0), 0.0)["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_offset_is_reported_in_lsb_with_its_sign():
@@ -62,7 +68,8 @@ def test_main_prints_every_figure(tmp_path, capsys):
     write(tmp_path, table(gain=1.01))
     inl.main(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"inl_lsb", "inl_code", "first_lsb", "bl_shift_mv", "dac_drain_mv", "offset_lsb", "unit_ua"}
+    assert set(printed) == {"inl_lsb", "inl_code", "first_lsb", "bl_shift_mv", "dac_drain_mv", "offset_lsb", "unit_ua",
+                            "gain_error_pct"}
     assert float(printed["offset_lsb"]) == pytest.approx(0.02 / 1.01, rel=1e-4)
 
 
