@@ -8,6 +8,7 @@ Rocmac convert bench: one conversion of MAC {mac} through the whole column
 .param tact = 450n
 .param tstart = 650n
 .param tm0 = 0
+.param tm1 = 0
 .param ttm = 10n
 
 .include benches/lib/convert.spice

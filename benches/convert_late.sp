@@ -4,11 +4,13 @@ Rocmac convert bench: weights and tm changed at the two-period limit
 * ============================================================================
 
 * Rows active from 20 ns, the write of every row ends at 450 ns and tm
-* falls at 450 ns, exactly two periods before start.
+* toggles at 450 ns, exactly two periods before start: it falls with
+* tm0 = 1 and rises with tm0 = 0.
 .param tw = 350n
 .param tact = 20n
 .param tstart = 650n
 .param tm0 = 1
+.param tm1 = {1 - tm0}
 .param ttm = 450n
 
 .include benches/lib/convert.spice

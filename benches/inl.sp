@@ -87,16 +87,10 @@ let idac = -i(vdout)
 let vrbl = v(rbl)
 let vdrain = v(xdac.sum)
 let mir_rbl_mv = 1e3*(v(mir)[16] - v(rbl)[16])
+print mir_rbl_mv
 set wr_singlescale
 set wr_vecnames
 wrdata inl.dat icol idac vrbl vdrain
-
-* clamp cascode headroom at MAC 16
-alter vsel dc = 16
-op
-let cascode_margin_mv = 1e3*(v(mir) - v(rbl) - @m.xcore.xclamp.xcas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mir_rbl_mv = dc1.mir_rbl_mv
-print mir_rbl_mv cascode_margin_mv
 
 set lo = -2e-6
 set hi = 2e-6

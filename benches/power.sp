@@ -22,7 +22,7 @@ xrows wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl
 
 vclk   clk_s   0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 rclk   clk_s   clk   500
-vrst   rst_s   0 pwl(0 0 80n 0 80.2n {vdd})
+vrst   rst_s   0 pwl(0 {vdd} 5n {vdd} 5.2n 0 150n 0 150.2n {vdd})
 rrst   rst_s   rst_n 500
 vstart start_s 0 pwl(0 0 650n 0 650.2n {vdd})
 rstart start_s start 500

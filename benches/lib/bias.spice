@@ -3,29 +3,31 @@
 * ============================================================================
 
 * The chip's bias generator, outside the IP: vbias from sixteen read-port
-* replicas fed by 16 uA (about 2.5 kohm), vref_clamp from a pfet diode that
-* mirrors the auxiliary current into both amplifier loads.
+* replicas fed by 16 uA (3.6 kohm at tt), vref_clamp from a pfet diode that
+* mirrors the auxiliary current into both amplifier loads. rsource adds
+* series resistance on vbias; its 1 ohm default stands for none.
 
-.subckt rocmac_bias vbias vref_clamp vdd vss iref=16u iaux=1.5u
+.subckt rocmac_bias vbias vref_clamp vdd vss iref=16u iaux=1.5u rsource=1
 * Both references have a compliance of about 0.2 V, so that at power-up
 * neither drives its node past a rail.
-bref vdd vbias i = {iref}*(1 - exp(-max(v(vdd) - v(vbias), 0)/0.05))
-xrep0  vbias vbias vdd vss rocmac_bias_replica
-xrep1  vbias vbias vdd vss rocmac_bias_replica
-xrep2  vbias vbias vdd vss rocmac_bias_replica
-xrep3  vbias vbias vdd vss rocmac_bias_replica
-xrep4  vbias vbias vdd vss rocmac_bias_replica
-xrep5  vbias vbias vdd vss rocmac_bias_replica
-xrep6  vbias vbias vdd vss rocmac_bias_replica
-xrep7  vbias vbias vdd vss rocmac_bias_replica
-xrep8  vbias vbias vdd vss rocmac_bias_replica
-xrep9  vbias vbias vdd vss rocmac_bias_replica
-xrep10 vbias vbias vdd vss rocmac_bias_replica
-xrep11 vbias vbias vdd vss rocmac_bias_replica
-xrep12 vbias vbias vdd vss rocmac_bias_replica
-xrep13 vbias vbias vdd vss rocmac_bias_replica
-xrep14 vbias vbias vdd vss rocmac_bias_replica
-xrep15 vbias vbias vdd vss rocmac_bias_replica
+bref vdd vgen i = {iref}*(1 - exp(-max(v(vdd) - v(vgen), 0)/0.05))
+rsource vgen vbias {rsource}
+xrep0  vgen vgen vdd vss rocmac_bias_replica
+xrep1  vgen vgen vdd vss rocmac_bias_replica
+xrep2  vgen vgen vdd vss rocmac_bias_replica
+xrep3  vgen vgen vdd vss rocmac_bias_replica
+xrep4  vgen vgen vdd vss rocmac_bias_replica
+xrep5  vgen vgen vdd vss rocmac_bias_replica
+xrep6  vgen vgen vdd vss rocmac_bias_replica
+xrep7  vgen vgen vdd vss rocmac_bias_replica
+xrep8  vgen vgen vdd vss rocmac_bias_replica
+xrep9  vgen vgen vdd vss rocmac_bias_replica
+xrep10 vgen vgen vdd vss rocmac_bias_replica
+xrep11 vgen vgen vdd vss rocmac_bias_replica
+xrep12 vgen vgen vdd vss rocmac_bias_replica
+xrep13 vgen vgen vdd vss rocmac_bias_replica
+xrep14 vgen vgen vdd vss rocmac_bias_replica
+xrep15 vgen vgen vdd vss rocmac_bias_replica
 xdiode vref_clamp vref_clamp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 baux vref_clamp vss i = {iaux}*(1 - exp(-max(v(vref_clamp) - v(vss), 0)/0.05))
 .ends rocmac_bias

@@ -38,6 +38,8 @@ vmac macv 0 {mac}
 rmac macv 0 1meg
 vt90 t90v 0 {t90*1e6}
 rt90 t90v 0 1meg
+vtst tstartv 0 {tstart*1e6}
+rtst tstartv 0 1meg
 
 * column
 xcol vdd 0 clk rst_n start
@@ -51,7 +53,8 @@ xloads test_out code4 code3 code2 code1 code0 done 0 rocmac_loads
 .option method=gear
 
 .control
-save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.rbl) v(vdd) v(macv) v(t90v)
+save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.rbl) v(vdd) v(macv) v(t90v) v(tstartv)
++ v(xcol.dac4) v(xcol.dac3) v(xcol.dac2) v(xcol.dac1) v(xcol.dac0)
 tran 1n 2.5u
 meas tran tdone when v(done)=0.9 rise=1
 meas tran c4 find v(code4) at=2.45u
@@ -73,4 +76,16 @@ if code ne macval
 end
 let code_error = abs(code - macval)
 print settle_us code code_error
+
+* DAC bits high at any time between the end of reset and start
+meas tran tstartus find v(tstartv) at=100n
+let tidle = 1e-6*tstartus - 10n
+let treset = 1e-6*t90us + 50n
+meas tran d4 max v(xcol.dac4) from=$&treset to=$&tidle
+meas tran d3 max v(xcol.dac3) from=$&treset to=$&tidle
+meas tran d2 max v(xcol.dac2) from=$&treset to=$&tidle
+meas tran d1 max v(xcol.dac1) from=$&treset to=$&tidle
+meas tran d0 max v(xcol.dac0) from=$&treset to=$&tidle
+let idle_word = 16*(d4 gt half) + 8*(d3 gt half) + 4*(d2 gt half) + 2*(d1 gt half) + (d0 gt half)
+print idle_word
 .endc
