@@ -25,8 +25,6 @@ def core():
     lines += [f"xcell{row:<2d} wwl{row:<2d} wbl wblb rwl{row:<2d} rbl vdd vss cim_cell" for row in ROWS]
     lines += ["", "* dummy, bottom end", "xdum_bot vss wbl wblb vss rbl vdd vss cim_cell", "",
               "* clamp", "xclamp rbl mir amp gate vbias vref_clamp vdd vss bl_clamp", "",
-              "* estimated wires, 18 cells of 6 um on metal 2",
-              "crbl_wire  rbl  vss 12f", "cwbl_wire  wbl  vss 15f", "cwblb_wire wblb vss 15f", "",
               ".ends rocmac_core"]
     return lines
 
