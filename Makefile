@@ -3,10 +3,11 @@
 # ============================================================================
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIG := signoff/rocmac.toml
 export TMPDIR := /tmp
 
-.PHONY: all views convert check test signoff deps clean
+.PHONY: all views layout convert check test signoff deps clean
 
 all: views convert
 
@@ -23,6 +24,10 @@ benches/lib/rows.spice: scripts/type_rows.py
 
 cells/rocmac_core.spice cells/rocmac_column.spice &: scripts/type_levels.py
 	$(PYTHON) scripts/type_levels.py
+
+# The core's GDS is redrawn on every call; the script takes about a second.
+layout:
+	$(KLAYOUT_PYTHON) layout/rocmac_core.py
 
 # ----------------------------------------------------------------------------
 # conversion of every MAC value at typical
@@ -42,10 +47,10 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: views layout
 	signoff run $(SIGNOFF_CONFIG)
 
-check: test signoff
+check: test layout signoff
 
 clean:
 	rm -rf build spec
