@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIG := signoff/rocmac.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout convert check test signoff deps clean
+.PHONY: all views layout picture convert check test signoff deps clean
 
 all: views convert
 
@@ -28,6 +28,9 @@ cells/rocmac_core.spice cells/rocmac_column.spice &: scripts/type_levels.py
 # The core's GDS is redrawn on every call; the script takes about a second.
 layout:
 	$(KLAYOUT_PYTHON) layout/rocmac_core.py
+
+picture: layout
+	$(KLAYOUT_PYTHON) layout/core_picture.py
 
 # ----------------------------------------------------------------------------
 # conversion of every MAC value at typical

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+# ============================================================================
+# core_picture.py   Renders doc/rocmac_core.png from the core's GDS
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "layout" / "rocmac_core.gds"
+PNG = ROOT / "doc" / "rocmac_core.png"
+LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+
+
+def main():
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(GDS), True)
+    view.load_layer_props(str(LYP))
+    view.max_hier()
+
+    # The column is some twelve times taller than wide, so the frame is too.
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    height = 1800
+    width = int(height * box.width() / box.height()) + 1
+    view.zoom_box(box)
+    view.save_image(str(PNG), width, height)
+    print(f"wrote {PNG.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
