@@ -142,3 +142,23 @@ Comparator and latch
 26. **t_d too long.** With L = 8 um in the delay stages t_d reached 10.4 ns
     at ss and 85 C. L = 7.5 um gives 3.6 to 9.3 ns over corners and
     crossings.
+
+Core layout
+-----------
+
+Rule names are those of the kit's KLayout deck and of Magic's full rules.
+Figures in this section come from the extracted core.
+
+27. **Via enclosure at the ends of metal 1 straps.** The first draw put the
+    first via of each strap 0.075 um from the strap's end, so metal 1
+    enclosed it by 0.06 um at the end and 0.055 um at the sides. KLayout's
+    deck flagged 68 vias against via.5a (0.085 um on two adjacent edges).
+    The vias now start 0.105 um in from the strap's end.
+
+28. **Cascode probe lost on the extracted core.** With the column simulating
+    the drawn core, every inl run failed in ngspice with "no such device or
+    model name m.xcore.xclamp.xcas...", because the bench reads the clamp
+    cascode's VDSsat by instance name and the extracted netlist is flat and
+    renumbered. The loop bench, which probes only ports, was unaffected.
+    Open: the cascode margin has to be taken from port voltages or from a
+    schematic run before the inl rows can be measured on the drawn core.

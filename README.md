@@ -34,7 +34,7 @@ wwl[15:0], wbl, wblb -------------------------+--> cim_cell x16, dummy at each e
 | cur_comp | cells/cur_comp.spice | 200 fF node, class-AB reset level, preamplifier, t_d delay and clkd |
 | sa_latch | cells/sa_latch.spice | StrongARM latch and set-reset latch |
 | sar_ctrl | rtl/sar_ctrl.sv | SAR controller clocked by clkd |
-| rocmac_core | cells/rocmac_core.spice | 16 cells, 2 dummies, clamp, estimated bitline wire |
+| rocmac_core | cells/rocmac_core.spice | 16 cells, 2 dummies, clamp; drawn by layout/rocmac_core.py |
 | rocmac_column | cells/rocmac_column.spice | the top level |
 
 A conversion takes five periods of the 10 MHz clock. For bit b the controller sets the DAC word to the result so far with bit b clear and every lower bit set, so the DAC sinks word + 0.5 units and the latch tells whether MAC is at least the result plus 2^b. The node integrates for the high half of each period, the latch decides at the falling edge, and the controller registers the decision on clkd, t_d after it.
