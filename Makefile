@@ -25,7 +25,7 @@ benches/lib/rows.spice: scripts/type_rows.py
 cells/rocmac_core.spice cells/rocmac_column.spice &: scripts/type_levels.py
 	$(PYTHON) scripts/type_levels.py
 
-# The core's GDS is redrawn on every call; the script takes about a second.
+# The core's GDS is redrawn on every call, which takes about a second.
 layout:
 	$(KLAYOUT_PYTHON) layout/rocmac_core.py
 

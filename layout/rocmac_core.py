@@ -33,7 +33,7 @@ PITCH = 7.0
 SD = 0.29
 CUT = 0.17
 CUT_PITCH = 0.34
-PC_GAP = 0.24        # poly contact to diffusion; 0.235 to P+ is the larger rule
+PC_GAP = 0.24        # poly contact to diffusion, from the 0.235 um rule to P+
 
 # metal 2 buses, left and right edges
 VSS_BUS   = (0.30, 1.00)
@@ -308,9 +308,9 @@ def weight_cell(c, wwl, rwl):
 def unit_slot(c, drain, source_net):
     """A clamp unit device drawn as a read source, gate on vbias.
 
-    drain is "switch" (a read switch to rbl, gate on vdd), "link" or "lim";
-    source_net is "vss" or "link".  A link joins the two halves of a
-    standing unit through the metal 2 link bus.
+    The drain goes to a read switch (gate on vdd, drain on rbl), to the link
+    bus or to the lim bus. The source goes to vss or to the link bus, which
+    joins the two series devices of a standing half-unit.
     """
     frame(c)
     source = read_source(c, on_vss=(source_net == "vss"))
@@ -410,8 +410,9 @@ def mim(c, amp_x):
         c.box("via2", 0.55, y, 0.75, y + 0.2)
         y += 0.6
 
-    # Top plate to amp through a metal 3 island 1.3 um clear of the bottom
-    # plate: Magic wants 1.34 um from the capacitor to unrelated metal 3.
+    # The top plate reaches amp through a metal 3 island 1.3 um from the
+    # bottom plate, which keeps it 1.44 um from the capacitor. Magic asks
+    # for 1.34 um between a MIM capacitor and unrelated metal 3.
     iy = y2 + 0.14 + 1.3
     c.box("met4", amp_x - 0.6, y2, amp_x + 0.6, iy + 0.6)
     c.box("met3", amp_x - 0.6, iy, amp_x + 0.6, iy + 0.6)
