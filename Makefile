@@ -5,6 +5,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIG := signoff/rocmac.toml
+CORE_CONFIG    := signoff/rocmac_core.toml
 export TMPDIR := /tmp
 
 .PHONY: all views layout picture convert check test signoff deps clean
@@ -51,6 +52,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: views layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(SIGNOFF_CONFIG)
 
 check: test layout signoff
