@@ -160,5 +160,6 @@ Figures in this section come from the extracted core.
     model name m.xcore.xclamp.xcas...", because the bench reads the clamp
     cascode's VDSsat by instance name and the extracted netlist is flat and
     renumbered. The loop bench, which probes only ports, was unaffected.
-    Open: the cascode margin has to be taken from port voltages or from a
-    schematic run before the inl rows can be measured on the drawn core.
+    The margin now comes from the headroom bench, which builds the bitline
+    from the leaf cells and the clamp's schematic, and inl reads only ports
+    of the core.
