@@ -142,3 +142,46 @@ Comparator and latch
 26. **t_d too long.** With L = 8 um in the delay stages t_d reached 10.4 ns
     at ss and 85 C. L = 7.5 um gives 3.6 to 9.3 ns over corners and
     crossings.
+
+Mirror matching
+---------------
+
+27. **Gain at full scale.** The 34/1.75 mirror devices had been sized for t(0)
+    at one unit. At 17 units they ran at gm/Id 11, and the column-to-DAC gain
+    error had a sigma of 1.42 % in inl at tt over 16 samples, with INL up to
+    0.53 LSB. The test output, built from the same devices, reached 3.59 %FS
+    in testpin. The mirror, conversion and test devices are now 36/6 (gm/Id
+    6.5 at 17 units), which gives 0.47 % and 0.22 LSB in inl and 0.89 %FS in
+    testpin over the same samples.
+
+28. **Input device out of saturation.** With the 1/4 bias diode the 36/6 input
+    device, whose VSDsat is 0.23 V at sf and 17 units, sat 36 to 58 mV below
+    saturation at MAC 16 at every corner. The diode is now 1/8, which lowers
+    vcasp by 0.13 to 0.17 V and leaves 58 mV (sf) to 105 mV (fs) above VSDsat.
+
+29. **Clamp cascode headroom.** The longer devices need 0.14 V more VSG at 17
+    units (1.42 V at sf, 1.62 V, -20 C), so mir fell and cascode_margin
+    dropped from 297 to 174 mV at sf in a trial with a 20/0.35 follower on 16
+    units. The follower is now a narrower 10/0.5 lvt device on 24 units, whose
+    VGS of 0.59 V at sf restores 249 mV.
+
+30. **Mirror loop margin.** The three 36/6 gates put 3.9 pF on the line in
+    place of 1.0 pF, and the follower's pole moved down toward the loop's
+    crossover. With 16 follower units and the 33 um capacitor, pm_mirror fell
+    to 55.7 deg at tt and 53.4 deg at ff. With 24 units and a 36 um capacitor
+    on mir it is 62.5 to 66.7 deg over the corners, and 60.6 deg at the
+    crossing ff, 1.98 V, -20 C.
+
+31. **Falling-step residue.** A 40 um capacitor gave 67 deg, but it slowed the
+    settling at MAC 0, whose time constant is the capacitor over the input
+    device's gm at one unit. The residue at the word-0 trial in first rose
+    from 0.010 to 0.057 LSB at tt. The 36 um capacitor gives 0.024 LSB at tt
+    and 0.047 LSB at fs.
+
+32. **Input cascode in triode at MAC 0.** At one unit the input device's VSG
+    is small, so mir (vdd less that VSG plus the follower's VGS) rises close
+    to din, and with the lower vcasp the input cascode goes into triode at tt,
+    fs and ff (0.22 V short at fs). The input device stays saturated, but its
+    VSD then differs from the conversion device's by up to 0.29 V at one unit.
+    INL reads 0.046 LSB at fs, and t(0) at fs in first moves from 0.465 to
+    0.455 LSB, so the cascode bias is left as it is.
