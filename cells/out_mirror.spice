@@ -4,17 +4,22 @@
 
 .subckt out_mirror mir conv test_out tm fol line vbias vdd vss
 
-* Input side
-* The kit gives pfet_01v8 a threshold mismatch of 5.86 mV um, so a pair of
-* 36/6 devices differs by 0.56 mV sigma. At 17 units they run at gm/Id 6.5,
-* which gives a gain sigma of 0.37 %, and at one unit at gm/Id 16, 0.9 %.
-* W/L 6 keeps VSG at 17 units to 1.42 V at sf, 1.62 V, -20 C.
-xin   din      line  vdd   vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58      $ L sets the gain sigma, W/L the headroom
-xcin  mir      vcasp din   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ wide, small VSDsat at 17 units
-xcc   mir      vss             sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                       $ dominant pole, 62 degrees at MAC 16
+* input side
+* L sets the matching and W/L the headroom. The kit gives pfet_01v8 a
+* threshold mismatch of 5.86 mV um, so two 36/6 devices differ by 0.56 mV
+* sigma. That gives a gain sigma of 0.37 % at 17 units (gm/Id 6.5) and 0.9 %
+* at one unit (gm/Id 16). At sf, 1.62 V, -20 C they need VSG 1.42 V at 17
+* units, which still leaves mir 0.25 V above rbl plus the clamp cascode's
+* VDSsat. Source degeneration with the same headroom would leave about 0.6 %,
+* mostly from the poly resistors' own mismatch.
+xin    din      line  vdd   vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58       $ L sets the gain sigma, W/L the headroom
+xcin   mir      vcasp din   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ wide, small VSDsat at 17 units
+xcc    mir      vss             sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                       $ dominant pole, 62 deg at MAC 16, a larger one slows MAC 0
 
 * level-shifting follower, 24 replica units
-xfol  vdd      mir   fol   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ narrow for VGS, so mir clears rbl at sf
+* The three mirror gates put 3.9 pF on the line. Twenty-four units keep the
+* follower's pole there at about three times the loop's crossover at MAC 16.
+xfol   vdd      mir   fol   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ narrow for VGS, so mir clears rbl at sf
 xfsw0  fol      vdd   fs0   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
 xfsr0  fs0      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
 xfsw1  fol      vdd   fs1   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
@@ -65,36 +70,36 @@ xfsw23 fol      vdd   fs23  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 
 xfsr23 fs23     vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
 
 * conversion output
-xcv   dcv      line  vdd   vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58      $ copy of the input device
-xccv  conv     vcasp dcv   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ copy of the input cascode
+xcv    dcv      line  vdd   vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58       $ copy of the input device
+xccv   conv     vcasp dcv   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ copy of the input cascode
 
 * test output
-xts   dts      line  vdd   vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58      $ copy of the input device
-xcts  test_out gtest dts   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ copy of the input cascode
+xts    dts      line  vdd   vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58       $ copy of the input device
+xcts   test_out gtest dts   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ copy of the input cascode
 
 * standing-current sink on test_out
-xsk   test_out gsink tsk   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ copy of the clamp cascode
-xksa  tsk      vdd   ka    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
-xka1  ka       vbias ka2   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
-xka2  ka2      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device in series, half a unit
-xksb  tsk      vdd   kb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
-xkb1  kb       vbias kb2   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
-xkb2  kb2      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device in series, half a unit
+xsk    test_out gsink tsk   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ copy of the clamp cascode
+xksa   tsk      vdd   ka    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
+xka1   ka       vbias ka2   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
+xka2   ka2      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device in series, half a unit
+xksb   tsk      vdd   kb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
+xkb1   kb       vbias kb2   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
+xkb2   kb2      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device in series, half a unit
 
 * test enable: both test cascodes are switched off while tm is low
-xtmp  tmb      tm    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives two gates
-xtmn  tmb      tm    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives two gates
-xten  gtest    tm    vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the low vcasp
-xtoff gtest    tm    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
-xsen  gsink    tmb   vcasn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the high vcasn
-xsoff gsink    tmb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xtmp   tmb      tm    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives two gates
+xtmn   tmb      tm    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives two gates
+xten   gtest    tm    vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the low vcasp
+xtoff  gtest    tm    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
+xsen   gsink    tmb   vcasn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the high vcasn
+xsoff  gsink    tmb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
 
 * cascode bias, one replica unit each
-xbp   vcasp    vcasp vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 1.52 V at sf, leaves the input device 0.29 V at 17 units
-xbsw  vcasp    vdd   bu    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
-xbsr  bu       vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
-xbpn  vcasn    vcasp vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ copy of the bias diode, one unit
-xbn1  vcasn    vcasn bn    vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ copy of the sink cascode
-xbn2  bn       bn    vss   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ copy of the clamp's auxiliary device, puts tsk near rbl
+xbp    vcasp    vcasp vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ VSG 1.52 V at sf, leaves the input device 0.29 V at 17 units
+xbsw   vcasp    vdd   bu    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
+xbsr   bu       vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
+xbpn   vcasn    vcasp vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ copy of the bias diode, one unit
+xbn1   vcasn    vcasn bn    vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ copy of the sink cascode
+xbn2   bn       bn    vss   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ copy of the clamp's auxiliary device, puts tsk near rbl
 
 .ends out_mirror
