@@ -152,7 +152,10 @@ Mirror matching
     0.53 LSB. The test output, built from the same devices, reached 3.59 %FS
     in testpin. The mirror, conversion and test devices are now 36/6 (gm/Id
     6.5 at 17 units), which gives 0.47 % and 0.22 LSB in inl and 0.89 %FS in
-    testpin over the same samples.
+    testpin over the same samples. A second draw of 16 samples gives 0.63 %,
+    0.25 LSB and 0.81 %FS. The 16 cells against the DAC's 16 units now take as
+    large a share of the gain sigma as the mirror (about 0.4 % each), so the
+    margin to 0.7 % is thin.
 
 28. **Input device out of saturation.** With the 1/4 bias diode the 36/6 input
     device, whose VSDsat is 0.23 V at sf and 17 units, sat 36 to 58 mV below
@@ -185,3 +188,8 @@ Mirror matching
     VSD then differs from the conversion device's by up to 0.29 V at one unit.
     INL reads 0.046 LSB at fs, and t(0) at fs in first moves from 0.465 to
     0.455 LSB, so the cascode bias is left as it is.
+
+33. **Longer mirror devices.** 40/8 devices would bring the mirror's part of
+    the gain sigma to about 0.28 %, but the heavier line pulled pm_mirror down
+    to 53.7 deg at ff and 51.1 deg at ff, 1.98 V, -20 C in loop, and the input
+    device's margin to 38 mV at sf. The devices stay at 36/6.
