@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIG := signoff/rocmac.toml
 export TMPDIR := /tmp
 
-.PHONY: all views convert check test signoff deps clean
+.PHONY: all views convert crossings check test signoff deps clean
 
 all: views convert
 
@@ -31,6 +31,14 @@ cells/rocmac_core.spice cells/rocmac_column.spice &: scripts/type_levels.py
 convert: views
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt > build/convert_tt.log 2>&1 || { tail -20 build/convert_tt.log; exit 1; }
 	$(PYTHON) scripts/mac_table.py build/signoff/rocmac.sim.convert
+
+# ----------------------------------------------------------------------------
+# block benches at the crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+
+crossings: views
+	$(PYTHON) scripts/crossings.py run build/crossings
+	$(PYTHON) scripts/crossings.py report build/crossings doc/crossings.rst
 
 # ----------------------------------------------------------------------------
 # checks

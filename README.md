@@ -84,6 +84,7 @@ Two commands build and check everything from source:
 |---|---|
 | `make` | builds the controller's Icarus model and its kit-cell netlist, then converts every MAC value at tt on the whole column and prints MAC against code |
 | `make check` | installs pytest at the version pinned in `requirements.txt`, runs the tests of `meas/`, then `signoff run signoff/rocmac.toml` |
+| `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst`; outside CI, about ten minutes on two cores |
 
 `.ci/run` prints the open items, calls `make check` and prints the core time of each bench. The tools come with the machine image: ngspice 45, Icarus Verilog, Yosys with read_slang, and `signoff`.
 
@@ -117,4 +118,4 @@ The table below gives the core time of each bench in the run above (`scripts/ben
 | meas/ | Python measurement of the inl bench, with tests in tests/ |
 | scripts/ | generators of the row stimulus and the controller's SPICE, and report helpers |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the crossing record |
