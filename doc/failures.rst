@@ -142,3 +142,37 @@ Comparator and latch
 26. **t_d too long.** With L = 8 um in the delay stages t_d reached 10.4 ns
     at ss and 85 C. L = 7.5 um gives 3.6 to 9.3 ns over corners and
     crossings.
+
+Noise and crossings
+-------------------
+
+Figures below are from the schematic. The crossing figures come from
+``make crossings`` (doc/crossings.rst), the corner figures from the unit and
+comp_step benches at the locked corners.
+
+27. **Drain sensitivity of the unit when cold.** The unit current moves 0.31
+    to 0.34 % for 50 mV on the cell's drain at every crossing at -20 C and at
+    the locked ss and sf corners (0.313 and 0.333 %), against the 0.3 % of
+    row unit_drain, which is held at ff and fs only. Headroom is not the
+    cause, because rbl sits 60 to 65 mV higher at -20 C than at 85 C in every
+    process, so the rise comes from the read source itself. The bitline moves
+    at most 1.9 mV between MAC 0 and MAC 16, which changes the unit by about
+    0.013 %, or 0.002 LSB at MAC 16, so INL does not move. The cell is
+    unchanged. Either the read source is lengthened (a 6/6 source gave 0.24
+    to 0.27 % at the locked corners, entry 3) and the row is held at every
+    corner, or the row keeps its two corners with this reason written down.
+
+28. **Reset level under a far trial.** At the release into a trial far from
+    zero the node sits off hold by the drop across the reset switch, which
+    carries that trial's current during the reset: 19 mV at tt and 88 mV at
+    ss for +3.5 units, and 104 mV at ss, 1.62 V, -20 C with low resistors
+    and capacitors. The architecture states 10 mV for net currents from
+    -15.5 to +7.5 units. Into a trial within half a unit the node is 0.3 to
+    5.1 mV off over corners and crossings (row comp_step_release). The drop
+    has the sign of the trial's current, so it only adds to that trial's
+    margin and cannot turn a decision. It stays.
+
+29. **Vector names built from a variable.** In the control language
+    ``let release_{$period}_mv = ...`` names the vector as intended, but the
+    same form inside an expression keeps its braces and finds no vector. The
+    comp_step bench compares a plain vector and copies it to the named one.
