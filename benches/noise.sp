@@ -91,7 +91,9 @@ hdac    idac    0 vdout  1
 * Poly resistor check: the preamplifier's load against an ideal resistor of
 * the value measured, both fed 1 nA. The kit's poly resistors are subcircuits
 * and must be shown to make thermal noise. A lone 0.35/170 resistor gave
-* 3.119e-13 A/rtHz at tt, 27 C, equal to sqrt(4kT/R) for its 170.38 kohm.
+* 3.119e-13 A/rtHz at tt, 27 C, equal to sqrt(4kT/R) for its 170.38 kohm,
+* and at tt each preamplifier load gives 0.26 mV rms of the 2.3 mV at the
+* preamplifier's output here.
 ipoly  0 poly_r dc 1n ac 1
 xpoly  poly_r 0 0 sky130_fd_pr__res_high_po_0p35 l=190
 iideal 0 ideal_r dc 1n ac 1
