@@ -3,16 +3,11 @@
 # crossings.py   Crossing runs of the block benches, and their record
 # ============================================================================
 
-"""Runs the shortest bench of each block at the crossings of the supply and
-temperature ranges that the locked corners leave out, and at the passives
-against the transistors, then writes doc/crossings.rst.
-
-    crossings.py run FOLDER       one signoff sim a crossing, logs in FOLDER
-    crossings.py report FOLDER RST
+"""Usage: crossings.py run FOLDER | crossings.py report FOLDER RST
 
 Figures are read from the lines that signoff sim prints for each bench
 ("BENCH WHERE: name=value, ...") and held to the rows of the locked limits
-and of the project's configuration."""
+and of the project's configuration that name them."""
 
 import datetime
 import math
@@ -236,7 +231,7 @@ def read_rows(paths=((LIMITS, "locked"), (CONFIG, "project")), benches=BENCHES):
 # record
 # ----------------------------------------------------------------------------
 
-def judge(crossing, figures, rows):
+def judge(figures, rows):
     """One entry a row: (row, value or None, verdict), where the verdict is
     met, missed, or a reason that the figure is missing."""
     results = []
@@ -276,7 +271,7 @@ def report(folder, out):
             figures = read_figures(log.read_text())
         else:
             figures = {bench: RecordError(f"{log}: no such file") for bench in BENCHES}
-        records.append((crossing, judge(crossing, figures, rows)))
+        records.append((crossing, judge(figures, rows)))
     date = datetime.date.fromtimestamp(newest).isoformat() if newest else "never"
 
     misses = []

@@ -72,13 +72,13 @@ def test_limits_in_both_directions():
 
 def test_judge_marks_misses_and_failed_runs():
     figures = {"inl": {"inl_lsb": 0.6}, "loop": RecordError("loop: no figures")}
-    results = judge(None, figures, [MOST, LEAST])
+    results = judge(figures, [MOST, LEAST])
     assert results[0] == (MOST, 0.6, "missed")
     assert results[1][1] is None and results[1][2].startswith("run failed")
 
 
 def test_figure_not_printed_is_no_pass():
-    results = judge(None, {"inl": {"bl_shift_mv": 1.0}}, [MOST])
+    results = judge({"inl": {"bl_shift_mv": 1.0}}, [MOST])
     assert results[0][1] is None and results[0][2] != "met"
 
 
