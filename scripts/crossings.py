@@ -26,15 +26,17 @@ BENCHES = ("loop", "inl", "unit", "comp_step", "first")
 # crossings
 # ----------------------------------------------------------------------------
 
-LOCKED = {("ss", 1.62, -20), ("ff", 1.98, 85), ("sf", 1.62, -20), ("fs", 1.62, 85)}
-CORNER_PASSIVES = {"ss": "high", "ff": "low"}
+def locked_corners():
+    return tomllib.loads(LIMITS.read_text())["corner"]
 
 
 @dataclass(frozen=True)
 class Crossing:
+    corner: str
     process: str
     vdd: float
     temp: int
+    resistors: str
     passives: str = ""
 
     @property
@@ -43,19 +45,23 @@ class Crossing:
             return f"{self.process}_{self.vdd:g}_{self.temp}_r{self.passives}"
         return f"{self.process}_{self.vdd:g}_{self.temp}"
 
-    @property
-    def resistors(self):
-        return self.passives or CORNER_PASSIVES.get(self.process, "typical")
-
 
 def crossings():
-    found = [Crossing(process, vdd, temp)
-             for process in ("tt", "ss", "ff", "sf", "fs")
+    """Each locked corner's process at both ends of supply and temperature,
+    less the locked corners themselves, then the passives against the
+    transistors at the ss and ff corners."""
+    corners = locked_corners()
+    taken = {(corner["process"], corner["vdd"], corner["temp"]) for corner in corners}
+    found = [Crossing(corner["name"], corner["process"], vdd, temp, corner.get("res", "typical"))
+             for corner in corners
              for vdd in (1.62, 1.98)
              for temp in (-20, 85)
-             if (process, vdd, temp) not in LOCKED]
-    found.append(Crossing("ss", 1.62, -20, "low"))
-    found.append(Crossing("ff", 1.98, 85, "high"))
+             if (corner["process"], vdd, temp) not in taken]
+    for corner in corners:
+        if corner.get("res") in ("high", "low"):
+            swapped = "low" if corner["res"] == "high" else "high"
+            found.append(Crossing(corner["name"], corner["process"], corner["vdd"], corner["temp"],
+                                  swapped, swapped))
     return found
 
 
@@ -103,7 +109,7 @@ def command(crossing, folder):
     if crossing.passives:
         return ["signoff", "sim", str(Path(folder, "passives.toml")), *BENCHES,
                 "--corner", crossing.name, "-j", "2", "--out", out]
-    return ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", crossing.process,
+    return ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", crossing.corner,
             "--at", f"vdd={crossing.vdd}", "--at", f"temp={crossing.temp}",
             "--samples", "0", "-j", "2", "--out", out]
 
