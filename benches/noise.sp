@@ -250,27 +250,37 @@ end
 * figures
 * ----------------------------------------------------------------------------
 
-let noise_mac0_lsb   = {$result_0}.total_lsb
-let noise_mac16_lsb  = {$result_16}.total_lsb
-let noise_lsb        = (noise_mac0_lsb + noise_mac16_lsb + abs(noise_mac0_lsb - noise_mac16_lsb))/2
-let node_mac0_lsb    = {$result_0}.node_lsb
-let node_mac16_lsb   = {$result_16}.node_lsb
-let column_mac0_lsb  = {$result_0}.column_lsb
-let column_mac16_lsb = {$result_16}.column_lsb
-let dac_mac0_lsb     = {$result_0}.dac_lsb
-let dac_mac16_lsb    = {$result_16}.dac_lsb
-let hold_mac0_lsb    = {$result_0}.hold_lsb
-let hold_mac16_lsb   = {$result_16}.hold_lsb
-let preamp_mac0_lsb  = {$result_0}.preamp_lsb
-let preamp_mac16_lsb = {$result_16}.preamp_lsb
+let noise_mac0_lsb     = {$result_0}.total_lsb
+let noise_mac16_lsb    = {$result_16}.total_lsb
+let noise_lsb          = (noise_mac0_lsb + noise_mac16_lsb + abs(noise_mac0_lsb - noise_mac16_lsb))/2
+let node_mac0_lsb      = {$result_0}.node_lsb
+let node_mac16_lsb     = {$result_16}.node_lsb
+let column_mac0_lsb    = {$result_0}.column_lsb
+let column_mac16_lsb   = {$result_16}.column_lsb
+let dac_mac0_lsb       = {$result_0}.dac_lsb
+let dac_mac16_lsb      = {$result_16}.dac_lsb
+let hold_mac0_lsb      = {$result_0}.hold_lsb
+let hold_mac16_lsb     = {$result_16}.hold_lsb
+let preamp_mac0_lsb    = {$result_0}.preamp_lsb
+let preamp_mac16_lsb   = {$result_16}.preamp_lsb
 let sampling_mac0_lsb  = {$result_0}.sampling_lsb
 let sampling_mac16_lsb = {$result_16}.sampling_lsb
-let iunit_ua         = 1e6*{$unit_plot}.iunit
-let c_node_ff        = {$result_0}.c_node_ff
-let preamp_gain      = {$result_0}.gain_dc
-let bandwidth_ratio  = {$result_0}.bandwidth_ratio
-let res_noise_ratio  = {$check_plot}.res_noise_ratio
-let r_poly_kohm      = {$check_plot}.r_poly_kohm
+let iunit_ua           = 1e6*{$unit_plot}.iunit
+let c_node_ff          = {$result_0}.c_node_ff
+let preamp_gain        = {$result_0}.gain_dc
+let bandwidth_ratio    = {$result_0}.bandwidth_ratio
+let res_noise_ratio    = {$check_plot}.res_noise_ratio
+let r_poly_kohm        = {$check_plot}.r_poly_kohm
+
+* A silent poly resistor or a grid that misweights white noise voids the
+* estimate, so either fails the row.
+if abs(res_noise_ratio - 1) > 0.05
+  let noise_lsb = 99
+end
+if abs(bandwidth_ratio - 1) > 0.02
+  let noise_lsb = 99
+end
+
 print noise_lsb noise_mac0_lsb noise_mac16_lsb
 print node_mac0_lsb node_mac16_lsb column_mac0_lsb column_mac16_lsb dac_mac0_lsb dac_mac16_lsb
 print hold_mac0_lsb hold_mac16_lsb preamp_mac0_lsb preamp_mac16_lsb sampling_mac0_lsb sampling_mac16_lsb
