@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 CORE_CONFIG    := signoff/rocmac_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert check test signoff deps clean
+.PHONY: all views layout picture convert crossings check test signoff deps clean
 
 all: views convert
 
@@ -40,6 +40,14 @@ picture: layout
 convert: views
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt > build/convert_tt.log 2>&1 || { tail -20 build/convert_tt.log; exit 1; }
 	$(PYTHON) scripts/mac_table.py build/signoff/rocmac.sim.convert
+
+# ----------------------------------------------------------------------------
+# block benches at the crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+
+crossings: views layout
+	$(PYTHON) scripts/crossings.py run build/crossings
+	$(PYTHON) scripts/crossings.py report build/crossings doc/crossings.rst
 
 # ----------------------------------------------------------------------------
 # checks
