@@ -29,7 +29,7 @@ wwl[15:0], wbl, wblb -------------------------+--> cim_cell x16, dummy at each e
 | cim_cell | cells/cim_cell.spice | 6T storage, read switch on the weight, 5/5 read source on rwl |
 | rwl_driver | cells/rwl_driver.spice | passes vbias to rwl while act is high |
 | bl_clamp | cells/bl_clamp.spice | regulated cascode from rbl to mir, current-limited auxiliary amplifier, standing unit |
-| out_mirror | cells/out_mirror.spice | mirror input driven by an NMOS follower, conversion and test outputs, test-pin sink |
+| out_mirror | cells/out_mirror.spice | 36/6 mirror devices driven by an NMOS follower, conversion and test outputs, test-pin sink |
 | ref_dac | cells/ref_dac.spice | 31 replica units, half unit, standing-current sink, regulated common drain |
 | cur_comp | cells/cur_comp.spice | 200 fF node, class-AB reset level, preamplifier, t_d delay and clkd |
 | sa_latch | cells/sa_latch.spice | StrongARM latch and set-reset latch |
@@ -41,24 +41,32 @@ A conversion takes five periods of the 10 MHz clock. For bit b the controller se
 
 ## 2 Results
 
-The table below is signoff's `spec/table.md` from `signoff run signoff/rocmac.toml` of 2026-12-25 on 8 cores, which ended in SIGNOFF OPEN. Every figure in it comes from the schematic netlists, with estimated wire loads; the core is not drawn yet, so no figure comes from an extracted layout, and no figure comes from a model. The last seven rows are the project's own, added from the Design review, sections 2 and 3. The names of the locked rows speak of the extracted core, which their figures do not come from yet.
+The tables below are signoff's `spec/table.md` from `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` of 2026-12-25 on commit b780035 (8 cores, 6 runs at once). The core (16 cells, the dummies and the clamp) is drawn by `layout/rocmac_core.py`, passes DRC and LVS, and is simulated from its extracted layout in every bench that includes it. The other blocks are simulated from their schematics with estimated wire loads, which is why signoff marks the column's rows "on the schematic". No figure comes from a model yet.
+
+The drawn core's own configuration ended in SIGNOFF PASS (drc, lvs, pex, its row and its planted fault).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bitline shift between MAC 0 and MAC 16 on the extracted core, held by its own clamp | at most 10 | 1.9061 | mV | fs | 1.4591 | 1.9061 | met |
+
+The column's configuration ended in SIGNOFF OPEN. Rows after the SAR rows are the project's own, from the design review (doc/design_review.rst). Mismatch rows run 16 or 8 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code error of the whole column, every MAC value, weights written and read through the column | at most 0 | 0 | LSB | tt mac=0 | 0 | 0 | met on the schematic |
 | Code error of the whole column at MAC 0, 1, 5, 10, 15 and 16, every corner | at most 0 | 0 | LSB | tt mac=0 | 0 | 0 | met on the schematic |
-| INL over MAC 0 to 16, untrimmed, column with the extracted core | at most 0.5 | 0.038949 | LSB | fs | 0.0096895 | 0.038949 | met on the schematic |
-| INL at typical, column with the extracted core (stretch) | at most 0.25 | 0.03224 | LSB | tt | 0.03224 | 0.03224 | met on the schematic (stretch) |
-| Bitline shift between MAC 0 and MAC 16, extracted core | at most 10 | 1.9534 | mV | fs | 1.4982 | 1.9534 | met on the schematic |
-| Clamp loop phase margin at MAC 0, loaded with the extracted bitline | at least 55 | 83.477 | deg | fs | 83.477 | 84.865 | met on the schematic |
-| Clamp loop phase margin at MAC 16, loaded with the extracted bitline | at least 55 | 92.661 | deg | ss | 92.661 | 93.466 | met on the schematic |
-| Phase margin of the mirror's level-shifted input loop, worse of MAC 0 and MAC 16 | at least 55 | 65.957 | deg | ff | 65.957 | 68.779 | met on the schematic |
-| Phase margin of the DAC drain's regulated cascode, worse of words 0 and 23 | at least 55 | 78.466 | deg | ff | 78.466 | 81.46 | met on the schematic |
-| Power-up with all rows active: supply at 90 % to a settled bitline and a right code | at most 2 | 1.0975 | us | fs | 1.076 | 1.0975 | met on the schematic |
+| INL over MAC 0 to 16, untrimmed, column with the extracted core | at most 0.5 | 0.045625 | LSB | fs | 0.0093841 | 0.045625 | met on the schematic |
+| INL at typical, column with the extracted core (stretch) | at most 0.25 | 0.025308 | LSB | tt | 0.025308 | 0.025308 | met on the schematic (stretch) |
+| Bitline shift between MAC 0 and MAC 16, extracted core | at most 10 | 1.9686 | mV | fs | 1.5143 | 1.9686 | met on the schematic |
+| Clamp loop phase margin at MAC 0, loaded with the extracted bitline | at least 55 | 82.056 | deg | ff | 82.056 | 83.396 | met on the schematic |
+| Clamp loop phase margin at MAC 16, loaded with the extracted bitline | at least 55 | 92.417 | deg | ss | 92.417 | 93.12 | met on the schematic |
+| Phase margin of the mirror's level-shifted input loop, worse of MAC 0 and MAC 16 | at least 55 | 62.549 | deg | ff | 62.549 | 66.734 | met on the schematic |
+| Phase margin of the DAC drain's regulated cascode, worse of words 0 and 23 | at least 55 | 78.482 | deg | ff | 78.482 | 81.478 | met on the schematic |
+| Power-up with all rows active: supply at 90 % to a settled bitline and a right code | at most 2 | 1.1011 | us | fs | 1.0764 | 1.1011 | met on the schematic |
 | Unit-current mismatch sigma over mean, mismatch run at typical | at most 0.03 | 0.010798 |  | tt, sigma/mean of 30 samples | 0.010798 | 0.010798 | met on the schematic |
-| First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.11108 | LSB | fs sample 15 | 0.005925 | 0.11108 | met on the schematic |
-| Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.1701 | %FS | ss | 0.085558 | 0.1701 | met on the schematic |
-| Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 111.46 | uW | tt | 111.46 | 111.46 | met on the schematic |
+| First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.13651 | LSB | fs sample 14 | 0.007942 | 0.13651 | met on the schematic |
+| Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.078389 | %FS | fs | 0.028731 | 0.078389 | met on the schematic |
+| Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 140.1 | uW | tt | 140.1 | 140.1 | met on the schematic |
 | Largest INL difference between the model and the transistors over MAC 0 to 16 | at most 0.2 |  | LSB |  |  |  | not measured |
 | Column-to-column gain-error sigma over 200 model columns (stretch) | at most 1 |  | % |  |  |  | not measured (stretch) |
 | Self-checking bench of the SAR controller around the model | at most 0 |  |  |  |  |  | not measured |
@@ -67,14 +75,27 @@ The table below is signoff's `spec/table.md` from `signoff run signoff/rocmac.to
 | Worst hold slack of the routed SAR controller, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route violations of the SAR controller | at most 0 |  |  |  |  |  | not measured |
 | Code error at MAC 7, 8, 9, 11 and 12, close decisions after a railed trial, every corner | at most 0 | 0 | LSB | tt mac=7 | 0 | 0 | met on the schematic |
-| Code error with the weight write and a tm change ending exactly two periods before start | at most 0 | 0 | LSB | tt mac=15 | 0 | 0 | met on the schematic |
-| Node minus reset level at each release of a trial within half a unit, after railed trials | at most 10 | 4.245 | mV | ss mac=8 | 0.4688 | 4.245 | met on the schematic |
-| DAC common drain minus rbl over words 0 to 23 | at most 5 | 1.8854 | mV | ss | 0.76328 | 1.8854 | met on the schematic |
-| mir - rbl less the clamp cascode's VDSsat at MAC 16 | at least 150 | 296.96 | mV | sf | 296.96 | 342.83 | met on the schematic |
+| Code error with the weight write ending and tm falling or rising exactly two periods before start | at most 0 | 0 | LSB | tt mac=15 tm0=0 | 0 | 0 | met on the schematic |
+| Code error with 2 kohm added to the bench's 3.6 kohm vbias source, past the pin rule's 5 kohm | at most 0 | 0 | LSB | tt mac=15 rsource=2k | 0 | 0 | met on the schematic |
+| DAC word between the end of reset and start, controller reset as on the chip | at most 0 | 0 |  | tt mac=0 | 0 | 0 | met on the schematic |
+| DAC word between the end of the power-up reset and start | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Node minus reset level at each release of a trial within half a unit, after railed trials | at most 10 | 5.52 | mV | ss mac=15 | 0.4757 | 5.52 | met on the schematic |
+| DAC common drain minus rbl over words 0 to 23 | at most 5 | 1.8969 | mV | ss | 0.77104 | 1.8969 | met on the schematic |
+| mir - rbl less the clamp cascode's VDSsat at MAC 16 | at least 150 | 248.6 | mV | sf | 248.6 | 288.94 | met on the schematic |
 | Unit current at rbl + 50 mV against rbl | at most 0.3 | 0.28119 | % | ff | 0.25869 | 0.28119 | met on the schematic |
-| Power-up with mixed weights and activations (MAC 8) to a settled bitline and a right code | at most 2 | 1.0669 | us | fs | 1.0493 | 1.0669 | met on the schematic |
+| Unit current at rbl + 50 mV against rbl, cold corners | at most 0.3 | 0.33344 | % | sf | 0.31331 | 0.33344 | missed on the schematic |
+| Wrong decisions of the comparator and latch after steps from -7.5, -15.5 and +3.5 units to within half a unit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Node minus reset level at the release into a trial within half a unit, comparator and latch alone | at most 10 | 3.9019 | mV | ss | 0.4683 | 3.9019 | met on the schematic |
+| Input-referred rms noise of one decision over the 50 ns integration, estimated from .noise, worse of MAC 0 and MAC 16 | at most 0.025 | 0.015795 | LSB | ff | 0.014341 | 0.015795 | met on the schematic |
+| Power-up with mixed weights and activations (MAC 8) to a settled bitline and a right code | at most 2 | 1.0656 | us | fs | 1.047 | 1.0656 | met on the schematic |
+| INL over MAC 0 to 16 in every one of 16 fixed-seed mismatch samples | at most 0.5 | 0.28043 | LSB | tt sample 14 | 0.038471 | 0.28043 | met on the schematic |
+| Sigma of the column-to-DAC gain error at full scale over 16 fixed-seed samples | at most 0.7 | 0.42102 | % | tt, sigma of 16 samples | 0.42102 | 0.42102 | met on the schematic |
+| Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.88727 | %FS | tt sample 14 | 0.033077 | 0.88727 | met on the schematic |
+| Code error at MAC 15 and 16 in every one of 8 fixed-seed mismatch samples | at most 0 | 0 | LSB | tt mac=15 sample 1 | 0 | 0 | met on the schematic |
 
-Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The real-number model, the controller's Icarus bench and OpenROAD flow, the drawn core, the planted faults and the datasheet are not built yet.
+Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). The real-number model, the controller's Icarus bench and OpenROAD flow, the faults in the model and the logic, and the datasheet are not built yet.
+
+![Drawn core](doc/rocmac_core.png)
 
 ## 3 Use
 
@@ -83,7 +104,8 @@ Two commands build and check everything from source:
 | Command | What it does |
 |---|---|
 | `make` | builds the controller's Icarus model and its kit-cell netlist, then converts every MAC value at tt on the whole column and prints MAC against code |
-| `make check` | installs pytest at the version pinned in `requirements.txt`, runs the tests of `meas/`, then `signoff run signoff/rocmac.toml` |
+| `make check` | installs pytest at the version pinned in `requirements.txt`, runs the tests in `tests/`, draws the core, then `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` |
+| `make layout` | draws the core into `build/layout/rocmac_core.gds`; `make picture` also renders `doc/rocmac_core.png` |
 | `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst`; outside CI, about ten minutes on two cores |
 
 `.ci/run` prints the open items, calls `make check` and prints the core time of each bench. The tools come with the machine image: ngspice 45, Icarus Verilog, Yosys with read_slang, and `signoff`.
@@ -92,30 +114,40 @@ Two commands build and check everything from source:
 
 ## 4 CI time
 
-The table below gives the core time of each bench in the run above (`scripts/bench_times.py`, single-thread runs, 8 cores shared). The whole run took 8.9 minutes of wall time and about 68 core-minutes, which is about 35 minutes on a 2-core machine.
+The tables below give the core time of each bench in the runs above (`scripts/bench_times.py`, single-thread runs, 8 cores shared with two other runs). The core's configuration took under a minute. The column's took 27 minutes of wall time and about 160 core-minutes, which would be about 80 minutes on a 2-core machine. The mismatch rows (inl, testpin and convert samples) take about 35 of those core-minutes.
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| convert | 61 | 1371 | 22.5 |
-| convert_late | 10 | 273 | 27.3 |
-| first | 80 | 1462 | 18.3 |
-| inl | 5 | 137 | 27.4 |
-| loop | 5 | 28 | 5.5 |
-| power | 1 | 100 | 99.7 |
-| startup | 5 | 224 | 44.7 |
-| startup_mixed | 5 | 299 | 59.8 |
-| testpin | 5 | 165 | 33.0 |
-| unit | 32 | 10 | 0.3 |
-| all | 209 | 4068 | |
+| core_shift | 5 | 6 | 1.2 |
+| all | 5 | 6 | |
+
+| Bench | Runs | Core-seconds | Seconds a run |
+|---|---:|---:|---:|
+| comp_step | 5 | 34 | 6.8 |
+| convert | 87 | 3461 | 39.8 |
+| convert_late | 20 | 826 | 41.3 |
+| first | 80 | 2183 | 27.3 |
+| headroom | 2 | 3 | 1.3 |
+| inl | 21 | 932 | 44.4 |
+| loop | 5 | 45 | 9.0 |
+| noise | 5 | 113 | 22.7 |
+| power | 1 | 121 | 120.8 |
+| startup | 5 | 420 | 84.1 |
+| startup_mixed | 5 | 418 | 83.6 |
+| testpin | 21 | 1009 | 48.1 |
+| unit | 34 | 15 | 0.4 |
+| all | 291 | 9581 | |
 
 ## 5 Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the two levels above |
+| layout/ | the klayout.db script that draws the core, and the script that renders its picture |
 | rtl/ | the SAR controller, its synthesis script and make rules |
 | benches/ | ngspice decks, one a bench; `benches/lib/` holds the bench bias generator and shared stimulus |
-| meas/ | Python measurement of the inl bench, with tests in tests/ |
-| scripts/ | generators of the row stimulus and the controller's SPICE, and report helpers |
+| meas/ | Python measurement of the inl bench |
+| tests/ | pytest tests of `meas/` and `scripts/crossings.py`; `tests/faults/` holds the planted faults |
+| scripts/ | generators of the row stimulus, the levels and the controller's SPICE, the crossing runs, and report helpers |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
 | doc/ | design review, design failures and the crossing record |
