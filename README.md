@@ -114,29 +114,29 @@ Two commands build and check everything from source:
 
 ## 4 CI time
 
-The tables below give the core time of each bench in the runs above (`scripts/bench_times.py`, single-thread runs, 8 cores shared with two other runs). The core's configuration took under a minute. The column's took 27 minutes of wall time and about 160 core-minutes, which would be about 80 minutes on a 2-core machine. The mismatch rows (inl, testpin and convert samples) take about 35 of those core-minutes.
+The tables below give the core time of each bench in `.ci/run` on a clean clone of commit 1b63698 with an empty HOME and CI=true, on 8 cores (`scripts/bench_times.py`, single-thread runs). It ended with exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the column, in 1231 s of wall time. The column's benches took about 159 core-minutes, which would be about 80 minutes on a 2-core machine. The mismatch rows (inl, testpin and convert samples) take about 35 of those core-minutes. The figures of section 2 come from the run named there, on the same design.
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| core_shift | 5 | 6 | 1.2 |
-| all | 5 | 6 | |
+| core_shift | 5 | 5 | 1.1 |
+| all | 5 | 5 | |
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| comp_step | 5 | 34 | 6.8 |
-| convert | 87 | 3461 | 39.8 |
-| convert_late | 20 | 826 | 41.3 |
-| first | 80 | 2183 | 27.3 |
-| headroom | 2 | 3 | 1.3 |
-| inl | 21 | 932 | 44.4 |
-| loop | 5 | 45 | 9.0 |
-| noise | 5 | 113 | 22.7 |
-| power | 1 | 121 | 120.8 |
-| startup | 5 | 420 | 84.1 |
-| startup_mixed | 5 | 418 | 83.6 |
-| testpin | 21 | 1009 | 48.1 |
-| unit | 34 | 15 | 0.4 |
-| all | 291 | 9581 | |
+| comp_step | 5 | 26 | 5.2 |
+| convert | 87 | 3384 | 38.9 |
+| convert_late | 20 | 629 | 31.5 |
+| first | 80 | 2301 | 28.8 |
+| headroom | 2 | 2 | 1.0 |
+| inl | 21 | 1090 | 51.9 |
+| loop | 5 | 48 | 9.6 |
+| noise | 5 | 79 | 15.8 |
+| power | 1 | 113 | 113.1 |
+| startup | 5 | 475 | 94.9 |
+| startup_mixed | 5 | 412 | 82.5 |
+| testpin | 21 | 956 | 45.5 |
+| unit | 34 | 14 | 0.4 |
+| all | 291 | 9529 | |
 
 ## 5 Repository
 
