@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 CORE_CONFIG    := signoff/rocmac_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert crossings check test signoff deps clean
+.PHONY: all views layout picture convert model crossings check test signoff deps clean
 
 all: views convert
 
@@ -18,10 +18,13 @@ include rtl/rules.mk
 # build
 # ----------------------------------------------------------------------------
 
-views: sar_ctrl_views benches/lib/rows.spice cells/rocmac_core.spice
+views: sar_ctrl_views benches/lib/rows.spice benches/lib/sweep_rows.spice cells/rocmac_core.spice
 
 benches/lib/rows.spice: scripts/type_rows.py
 	$(PYTHON) scripts/type_rows.py
+
+benches/lib/sweep_rows.spice benches/lib/sweep_word.spice &: scripts/type_sweeps.py
+	$(PYTHON) scripts/type_sweeps.py
 
 cells/rocmac_core.spice cells/rocmac_column.spice &: scripts/type_levels.py
 	$(PYTHON) scripts/type_levels.py
@@ -40,6 +43,13 @@ picture: layout
 convert: views
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt > build/convert_tt.log 2>&1 || { tail -20 build/convert_tt.log; exit 1; }
 	$(PYTHON) scripts/mac_table.py build/signoff/rocmac.sim.convert
+
+# ----------------------------------------------------------------------------
+# block runs and the real-number model at typical
+# ----------------------------------------------------------------------------
+
+model: views layout
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt
 
 # ----------------------------------------------------------------------------
 # block benches at the crossings of the ranges, outside CI
