@@ -39,6 +39,8 @@ wwl[15:0], wbl, wblb -------------------------+--> cim_cell x16, dummy at each e
 
 A conversion takes five periods of the 10 MHz clock. For bit b the controller sets the DAC word to the result so far with bit b clear and every lower bit set, so the DAC sinks word + 0.5 units and the latch tells whether MAC is at least the result plus 2^b. The node integrates for the high half of each period, the latch decides at the falling edge, and the controller registers the decision on clkd, t_d after it.
 
+The controller takes start only while it is idle, so a start during a conversion is ignored, and done falls when the next start is taken. The result so far is read back from the DAC word by clearing the bits below the trial bit, and no separate result register is kept. Its Icarus testbenches in `benches/sar/` (`make sar`) check every MAC value against a successive-approximation search on the real-number model's currents, on the nominal column and eight mismatched ones, with back-to-back conversions, a start while busy, a reset and a held clock in between, and count the output bits left unknown after reset.
+
 ## 2 Results
 
 The tables below are signoff's `spec/table.md` from `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` of 2026-12-25 on commit b780035 (8 cores, 6 runs at once). The core (16 cells, the dummies and the clamp) is drawn by `layout/rocmac_core.py`, passes DRC and LVS, and is simulated from its extracted layout in every bench that includes it. The other blocks are simulated from their schematics with estimated wire loads, which is why signoff marks the column's rows "on the schematic". No figure comes from a model yet.
@@ -93,7 +95,7 @@ The column's configuration ended in SIGNOFF OPEN. Rows after the SAR rows are th
 | Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.88727 | %FS | tt sample 14 | 0.033077 | 0.88727 | met on the schematic |
 | Code error at MAC 15 and 16 in every one of 8 fixed-seed mismatch samples | at most 0 | 0 | LSB | tt mac=15 sample 1 | 0 | 0 | met on the schematic |
 
-Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). The real-number model, the controller's Icarus bench and OpenROAD flow, the faults in the model and the logic, and the datasheet are not built yet.
+Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). The controller's Icarus benches were added after that run, and `signoff sim signoff/rocmac.toml sar_sim --corner tt` meets both of their rows (0 failures, 0 unknown outputs). The model's bench, the controller's OpenROAD flow, the fault in the model and the datasheet are not built yet.
 
 ![Drawn core](doc/rocmac_core.png)
 
@@ -106,6 +108,7 @@ Two commands build and check everything from source:
 | `make` | builds the controller's Icarus model and its kit-cell netlist, then converts every MAC value at tt on the whole column and prints MAC against code |
 | `make check` | installs pytest at the version pinned in `requirements.txt`, runs the tests in `tests/`, draws the core, then `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` |
 | `make layout` | draws the core into `build/layout/rocmac_core.gds`; `make picture` also renders `doc/rocmac_core.png` |
+| `make sar` | runs the controller's self-checking bench and its reset test in Icarus and prints `failures` and `unknown_outputs`; a few seconds |
 | `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst`; outside CI, about ten minutes on two cores |
 
 `.ci/run` prints the open items, calls `make check` and prints the core time of each bench. The tools come with the machine image: ngspice 45, Icarus Verilog, Yosys with read_slang, and `signoff`.
@@ -145,7 +148,7 @@ The tables below give the core time of each bench in `.ci/run` on a clean clone 
 | cells/ | one SPICE subcircuit a block, and the two levels above |
 | layout/ | the klayout.db script that draws the core, and the script that renders its picture |
 | rtl/ | the SAR controller, its synthesis script and make rules |
-| benches/ | ngspice decks, one a bench; `benches/lib/` holds the bench bias generator and shared stimulus |
+| benches/ | ngspice decks, one a bench; `benches/lib/` holds the bench bias generator and shared stimulus, `benches/sar/` the controller's Icarus testbenches |
 | meas/ | Python measurement of the inl bench |
 | tests/ | pytest tests of `meas/` and `scripts/crossings.py`; `tests/faults/` holds the planted faults |
 | scripts/ | generators of the row stimulus, the levels and the controller's SPICE, the crossing runs, and report helpers |
