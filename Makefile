@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 CORE_CONFIG    := signoff/rocmac_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert model crossings check test signoff deps clean
+.PHONY: all views layout picture convert model sar crossings check test signoff deps clean
 
 all: views convert
 
@@ -58,6 +58,13 @@ model: views layout
 crossings: views layout
 	$(PYTHON) scripts/crossings.py run build/crossings
 	$(PYTHON) scripts/crossings.py report build/crossings doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# Icarus benches of the SAR controller
+# ----------------------------------------------------------------------------
+
+sar:
+	benches/sar/run.sh
 
 # ----------------------------------------------------------------------------
 # checks
