@@ -248,3 +248,24 @@ comp_step benches at the locked corners.
     ``let release_{$period}_mv = ...`` names the vector as intended, but the
     same form inside an expression keeps its braces and finds no vector. The
     comp_step bench compares a plain vector and copies it to the named one.
+
+39. **Drain sensitivity of the unit when cold, three attempts.** Row
+    unit_drain_cold (0.3 % for 50 mV at ss and sf) stays missed at 0.313 %
+    (ss) and 0.333 % (sf). Three changes were simulated in the unit bench at
+    the locked corners, and none was kept.
+
+    - The bitline raised 50 and 100 mV, by starting the 50 mV step from
+      rbl + 50 mV and rbl + 100 mV: 0.298 and 0.276 % at ss, 0.323 and
+      0.315 % at sf. Raising it further spends the clamp cascode's margin at
+      sf (249 mV against row cascode_margin's 150 mV).
+    - Every unit device 6/6 (cell, clamp units and bench bias, so the unit
+      stays at 0.99 uA): 0.295 % at ss and 0.313 % at sf. The 0.24 to
+      0.27 % of entry 3 was measured with the first clamp and does not hold
+      at sf now.
+    - A 5/7 read source: 0.287 % at ss and 0.302 % at sf, with the unit
+      current 23 % low at the same vbias.
+
+    The sensitivity falls slowly with length, so meeting 0.3 % at sf needs
+    a source near 8/8, 2.5 times the area, which does not fit the cell's
+    7 um pitch. The effect on INL is 0.002 LSB (entry 36). The row stays
+    printed as missed.
