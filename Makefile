@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 CORE_CONFIG    := signoff/rocmac_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert crossings check test signoff deps clean
+.PHONY: all views layout picture convert crossings flow check test signoff deps clean
 
 all: views convert
 
@@ -48,6 +48,13 @@ convert: views
 crossings: views layout
 	$(PYTHON) scripts/crossings.py run build/crossings
 	$(PYTHON) scripts/crossings.py report build/crossings doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# SAR controller through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+flow:
+	flow/run.sh
 
 # ----------------------------------------------------------------------------
 # checks

@@ -39,6 +39,8 @@ wwl[15:0], wbl, wblb -------------------------+--> cim_cell x16, dummy at each e
 
 A conversion takes five periods of the 10 MHz clock. For bit b the controller sets the DAC word to the result so far with bit b clear and every lower bit set, so the DAC sinks word + 0.5 units and the latch tells whether MAC is at least the result plus 2^b. The node integrates for the high half of each period, the latch decides at the falling edge, and the controller registers the decision on clkd, t_d after it.
 
+The controller is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd), whose settings, constraints and run script are in `flow/`. The flow times and repairs the slow and fast corners together with a 5 % derate on early and late delays. The slow corner is the ss Liberty at 1.60 V and -40 C and the fast corner the ff Liberty at 1.95 V and -40 C, the kit's nearest to the column's 1.62 to 1.98 V and -20 to 85 C. LVS of the logic is not taken from the flow, because the flow's LVS step fails as installed.
+
 ## 2 Results
 
 The tables below are signoff's `spec/table.md` from `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` of 2026-12-25 on commit b780035 (8 cores, 6 runs at once). The core (16 cells, the dummies and the clamp) is drawn by `layout/rocmac_core.py`, passes DRC and LVS, and is simulated from its extracted layout in every bench that includes it. The other blocks are simulated from their schematics with estimated wire loads, which is why signoff marks the column's rows "on the schematic". No figure comes from a model yet.
@@ -93,7 +95,7 @@ The column's configuration ended in SIGNOFF OPEN. Rows after the SAR rows are th
 | Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.88727 | %FS | tt sample 14 | 0.033077 | 0.88727 | met on the schematic |
 | Code error at MAC 15 and 16 in every one of 8 fixed-seed mismatch samples | at most 0 | 0 | LSB | tt mac=15 sample 1 | 0 | 0 | met on the schematic |
 
-Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). The real-number model, the controller's Icarus bench and OpenROAD flow, the faults in the model and the logic, and the datasheet are not built yet.
+Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). The real-number model, the controller's Icarus bench, the faults in the model and the logic, and the datasheet are not built yet. The controller's flow was added after the run above, and `signoff sim signoff/rocmac.toml sar_flow --corner tt` gives a worst setup slack of 0.669 ns, a worst hold slack of 0.280 ns and no route violations.
 
 ![Drawn core](doc/rocmac_core.png)
 
@@ -107,6 +109,7 @@ Two commands build and check everything from source:
 | `make check` | installs pytest at the version pinned in `requirements.txt`, runs the tests in `tests/`, draws the core, then `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` |
 | `make layout` | draws the core into `build/layout/rocmac_core.gds`; `make picture` also renders `doc/rocmac_core.png` |
 | `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst`; outside CI, about ten minutes on two cores |
+| `make flow` | places and routes the SAR controller with the kit's stock OpenROAD flow in `build/flow/` and prints its worst setup and hold slack and its route violations; about 80 s on two cores |
 
 `.ci/run` prints the open items, calls `make check` and prints the core time of each bench. The tools come with the machine image: ngspice 45, Icarus Verilog, Yosys with read_slang, and `signoff`.
 
@@ -145,8 +148,9 @@ The tables below give the core time of each bench in `.ci/run` on a clean clone 
 | cells/ | one SPICE subcircuit a block, and the two levels above |
 | layout/ | the klayout.db script that draws the core, and the script that renders its picture |
 | rtl/ | the SAR controller, its synthesis script and make rules |
+| flow/ | settings, constraints and run script of the controller's OpenROAD flow |
 | benches/ | ngspice decks, one a bench; `benches/lib/` holds the bench bias generator and shared stimulus |
-| meas/ | Python measurement of the inl bench |
+| meas/ | Python measurement of the inl bench and of the controller's flow reports |
 | tests/ | pytest tests of `meas/` and `scripts/crossings.py`; `tests/faults/` holds the planted faults |
 | scripts/ | generators of the row stimulus, the levels and the controller's SPICE, the crossing runs, and report helpers |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
