@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 CORE_CONFIG    := signoff/rocmac_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert model sar crossings check test signoff deps clean
+.PHONY: all views layout picture convert model sar flow crossings check test signoff deps clean
 
 all: views convert
 
@@ -65,6 +65,13 @@ crossings: views layout
 
 sar:
 	benches/sar/run.sh
+
+# ----------------------------------------------------------------------------
+# SAR controller through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+flow:
+	flow/run.sh
 
 # ----------------------------------------------------------------------------
 # checks
