@@ -43,6 +43,22 @@ The controller takes start only while it is idle, so a start during a conversion
 
 The controller is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd), whose settings, constraints and run script are in `flow/`. The flow times and repairs the slow and fast corners together with a 5 % derate on early and late delays. The slow corner is the ss Liberty at 1.60 V and -40 C and the fast corner the ff Liberty at 1.95 V and -40 C, the kit's nearest to the column's 1.62 to 1.98 V and -20 to 85 C. LVS of the logic is not taken from the flow, because the flow's LVS step fails as installed.
 
+The real-number model (`model/rocmac_model.sv`) follows the column's equations. Each conducting cell adds its own unit current, moved by the bitline shift coefficient for every further conducting row, on top of the standing current. The mirror multiplies the core current by its gain, the DAC adds the cells of each set bit to its word-0 current, and the latch compares the two with the comparator's offset at the falling clock edge. A column gets its own mismatch from one seed, with a draw for every cell, every DAC cell and the mirror gain.
+
+The model bench (`scripts/model_bench.py`, `make model`) takes every parameter from block runs that it makes on the netlist of the corner being signed off, with the core extracted. The mismatch runs switch the kit's mismatch on with the corner's fixed seed and draw several copies of a block in one deck. It then runs the inl deck's sweep on the transistors and prints the largest INL difference between the model and the transistors, and the gain-error sigma of 200 model columns with fixed seeds.
+
+The block runs and the parameters that each gives are listed below.
+
+| Block run | Parameters |
+|---|---|
+| extracted core swept over MAC 0 to 16, mir held | istand_ua, iunit_ua and bl_shift_coef, from a fit of iunit * n * (1 + bl_shift_coef * n) |
+| four extracted cores, one row at a time, mismatch on | unit_sigma, the relative sigma of the 64 cell currents |
+| mirror input swept from 1 to 17 uA | mirror_gain and mirror_offset_ua, from a line fit |
+| sixteen mirrors at 1 and 17 uA, mismatch on | mirror_sigma, the relative sigma of the conversion gain |
+| DAC words 0 to 23 | dac_base_ua (half unit and the output's replica sink) and dac_unit0_ua to dac_unit4_ua |
+| eight DACs at words 0 to 16, mismatch on | dac_sigma, pooled from the groups' deviations weighted by their size |
+| comparator and latch, bisection over strobes | offset_ua |
+
 ## 2 Results
 
 The tables below are signoff's `spec/table.md` from `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` of 2026-12-25 on commit b780035 (8 cores, 6 runs at once). The core (16 cells, the dummies and the clamp) is drawn by `layout/rocmac_core.py`, passes DRC and LVS, and is simulated from its extracted layout in every bench that includes it. The other blocks are simulated from their schematics with estimated wire loads, which is why signoff marks the column's rows "on the schematic". No figure comes from a model yet.
@@ -110,6 +126,7 @@ Two commands build and check everything from source:
 | `make` | builds the controller's Icarus model and its kit-cell netlist, then converts every MAC value at tt on the whole column and prints MAC against code |
 | `make check` | installs pytest at the version pinned in `requirements.txt`, runs the tests in `tests/`, draws the core, then `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` |
 | `make layout` | draws the core into `build/layout/rocmac_core.gds`; `make picture` also renders `doc/rocmac_core.png` |
+| `make model` | runs the model bench at tt: the block runs, the column's INL sweep and the model in Icarus; about 80 s on one core |
 | `make sar` | runs the controller's self-checking bench and its reset test in Icarus and prints `failures` and `unknown_outputs`; a few seconds |
 | `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst`; outside CI, about ten minutes on two cores |
 | `make flow` | places and routes the SAR controller with the kit's stock OpenROAD flow in `build/flow/` and prints its worst setup and hold slack and its route violations; about 80 s on two cores |
@@ -153,7 +170,8 @@ The tables below give the core time of each bench in `.ci/run` on a clean clone 
 | rtl/ | the SAR controller, its synthesis script and make rules |
 | flow/ | settings, constraints and run script of the controller's OpenROAD flow |
 | benches/ | ngspice decks, one a bench; `benches/lib/` holds the bench bias generator and shared stimulus, `benches/sar/` the controller's Icarus testbenches |
-| meas/ | Python measurement of the inl bench and of the controller's flow reports |
+| model/ | the real-number model of the column and its Icarus bench |
+| meas/ | Python measurement of the inl bench, the model's parameters and figures, and the controller's flow reports |
 | tests/ | pytest tests of `meas/` and `scripts/crossings.py`; `tests/faults/` holds the planted faults |
 | scripts/ | generators of the row stimulus, the levels and the controller's SPICE, the crossing runs, and report helpers |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
