@@ -98,8 +98,8 @@ The table lists findings DR-1 to DR-11.
      - Row unit_drain, unit current at rbl + 50 mV against rbl: 0.26 % at
        fs and 0.28 % at ff, at most 0.3 %. Met. At the cold corners the
        source's own output conductance gives 0.313 % (ss) and 0.333 % (sf),
-       held in row unit_drain_cold, which is not met and stands in the
-       pending list (Design failures, item 36).
+       held in row unit_drain_cold, which is not met after three attempts
+       and stands in the pending list (Design failures, items 36 and 39).
    * - DR-7
      - Worst of 16 samples at 5 corners reached 0.46 LSB against 0.4.
      - major
@@ -183,10 +183,12 @@ nothing. Each case was run with the shortest bench that shows it.
      - first bench, 16 samples at 5 corners: offset within 0.042 LSB.
    * - R2-5
      - The model's gain sigma leaves out the mirror's mismatch.
-     - The model, not built yet, gives each column a random mirror gain and
-       random DAC cells.
-     - With the 36/6 mirror the mirror's part of the gain sigma is about
-       0.39 % at 17 units (design run, 32 samples at tt). Model open.
+     - Each model column draws its own mirror gain and its own DAC cells,
+       with sigmas from mismatch runs of sixteen mirrors and eight DACs in
+       the model bench.
+     - model bench at tt (signoff sim, commit c7cdf0a): mirror_sigma
+       0.33 %, dac_sigma 1.23 %, unit_sigma 1.45 %, gain_sigma 0.63 % over
+       200 model columns, at most 1 %. Met.
 
 4 Review of the first cut
 -------------------------
@@ -239,7 +241,8 @@ ran single benches in a copy. The table below keeps its findings.
        controller the same way.
      - Rows idle_word (convert, MAC 0 and 16) and idle_word_startup: word 0
        at every corner. Met. With the old reset the same measure reads 31
-       (design run, tt, MAC 8).
+       (design run, tt, MAC 8). Row sar_reset (Icarus, rst_n from unknown
+       to 0 across a clock edge): no output bit unknown. Met.
    * - R3-5
      - No noise figure anywhere.
      - major
