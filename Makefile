@@ -23,7 +23,7 @@ views: sar_ctrl_views benches/lib/rows.spice cells/rocmac_core.spice
 benches/lib/rows.spice: scripts/type_rows.py
 	$(PYTHON) scripts/type_rows.py
 
-cells/rocmac_core.spice cells/rocmac_column.spice &: scripts/type_levels.py
+cells/rocmac_core.spice cells/rocmac_column.spice benches/lib/rocmac_column_supplies.spice &: scripts/type_levels.py
 	$(PYTHON) scripts/type_levels.py
 
 # The core's GDS is redrawn on every call, which takes about a second.

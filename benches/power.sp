@@ -7,7 +7,7 @@ Rocmac power bench: MAC 16 converted back to back, controller as kit cells
 .include benches/lib/rows.spice
 .include benches/lib/loads.spice
 .include cells/rocmac_core.spice
-.include cells/rocmac_column.spice
+.include benches/lib/rocmac_column_supplies.spice
 .include build/rtl/sar_ctrl_cells.spice
 
 * The bias generator has a supply of its own, so vdd feeds the column alone.
@@ -28,17 +28,29 @@ vstart start_s 0 pwl(0 0 650n 0 650.2n {vdd})
 rstart start_s start 500
 vtm    tm      0 0
 
+* The column's copy with a supply pin per block, each fed from vdd through
+* its own 0 V ammeter, so that the blocks' shares add up to i(vdd).
+vsup_drivers    vdd vdd_drivers    0
+vsup_core       vdd vdd_core       0
+vsup_mirror     vdd vdd_mirror     0
+vsup_dac        vdd vdd_dac        0
+vsup_comparator vdd vdd_comparator 0
+vsup_latch      vdd vdd_latch      0
+vsup_controller vdd vdd_controller 0
+
 * column
-xcol vdd 0 clk rst_n start
+xcol vdd_drivers vdd_core vdd_mirror vdd_dac vdd_comparator vdd_latch vdd_controller 0 clk rst_n start
 + act15 act14 act13 act12 act11 act10 act9 act8 act7 act6 act5 act4 act3 act2 act1 act0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ wbl wblb tm vbias vref_clamp code4 code3 code2 code1 code0 done test_out rocmac_column
++ wbl wblb tm vbias vref_clamp code4 code3 code2 code1 code0 done test_out rocmac_column_supplies
 
 * loads: tester on test_out, logic inputs on the code
 xloads test_out code4 code3 code2 code1 code0 done 0 rocmac_loads
 
 .control
 save i(vdd) v(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
++ i(vsup_drivers) i(vsup_core) i(vsup_mirror) i(vsup_dac) i(vsup_comparator) i(vsup_latch)
++ i(vsup_controller) i(vdd_bias)
 tran 1n 2.41u
 * two whole conversions of six clkd periods each
 meas tran charge integ i(vdd) from=1.2u to=2.4u
@@ -58,5 +70,27 @@ if code ne 16
   let total_uw = 1e6
 end
 print total_uw code
+
+* share of each block, same window
+meas tran q_drivers integ i(vsup_drivers) from=1.2u to=2.4u
+meas tran q_core integ i(vsup_core) from=1.2u to=2.4u
+meas tran q_mirror integ i(vsup_mirror) from=1.2u to=2.4u
+meas tran q_dac integ i(vsup_dac) from=1.2u to=2.4u
+meas tran q_comparator integ i(vsup_comparator) from=1.2u to=2.4u
+meas tran q_latch integ i(vsup_latch) from=1.2u to=2.4u
+meas tran q_controller integ i(vsup_controller) from=1.2u to=2.4u
+let drivers_uw = 1e6*vsupply*q_drivers/1.2u
+let core_uw = 1e6*vsupply*q_core/1.2u
+let mirror_uw = 1e6*vsupply*q_mirror/1.2u
+let dac_uw = 1e6*vsupply*q_dac/1.2u
+let comparator_uw = 1e6*vsupply*q_comparator/1.2u
+let latch_uw = 1e6*vsupply*q_latch/1.2u
+let controller_uw = 1e6*vsupply*q_controller/1.2u
+print drivers_uw core_uw mirror_uw dac_uw comparator_uw latch_uw controller_uw
+
+* The bench's bias generator has its own supply and is not in total_uw.
+meas tran q_bias integ i(vdd_bias) from=1.2u to=2.4u
+let bench_bias_uw = 1e6*vsupply*abs(q_bias)/1.2u
+print bench_bias_uw
 .endc
 .end

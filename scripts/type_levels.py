@@ -4,7 +4,8 @@
 # ============================================================================
 
 """Writes cells/rocmac_core.spice and cells/rocmac_column.spice, whose rows
-of cells and drivers are regular.  Run it again after changing a level."""
+of cells and drivers are regular, and the power bench's copy of the column
+with a supply pin for each block.  Run it again after changing a level."""
 
 from pathlib import Path
 
@@ -29,28 +30,42 @@ def core():
     return lines
 
 
-def column():
-    lines = [RULE, "* rocmac_column.spice   Rocmac column top level", RULE, "", NOTE, "",
-             ".subckt rocmac_column vdd vss clk rst_n start", f"+ {words('act')}", f"+ {words('wwl')}",
+# Block groups of the top level, in netlist order. The product's column ties
+# every group to vdd; the power bench's copy gives each group a pin of its own.
+BLOCKS = ("drivers", "core", "mirror", "dac", "comparator", "latch", "controller")
+
+
+def column(supply=lambda block: "vdd", name="rocmac_column", title="Rocmac column top level"):
+    pins = " ".join(dict.fromkeys(supply(block) for block in BLOCKS))
+    lines = [RULE, f"* {name}.spice   {title}", RULE, "", NOTE, "",
+             f".subckt {name} {pins} vss clk rst_n start", f"+ {words('act')}", f"+ {words('wwl')}",
              "+ wbl wblb tm vbias vref_clamp code4 code3 code2 code1 code0 done test_out", "", "* row drivers"]
-    lines += [f"xdrv{row:<2d} act{row:<2d} rwl{row:<2d} vbias vdd vss rwl_driver" for row in ROWS]
+    lines += [f"xdrv{row:<2d} act{row:<2d} rwl{row:<2d} vbias {supply('drivers')} vss rwl_driver" for row in ROWS]
     lines += ["", "* cells and clamp, loop break joined", f"xcore {words('wwl')}", f"+ {words('rwl')}",
-              "+ wbl wblb rbl mir amp_clamp amp_clamp vbias vref_clamp vdd vss rocmac_core", "",
-              "* mirror, loop break joined", "xmirror mir node test_out tm line line vbias vdd vss out_mirror", "",
+              f"+ wbl wblb rbl mir amp_clamp amp_clamp vbias vref_clamp {supply('core')} vss rocmac_core", "",
+              "* mirror, loop break joined",
+              f"xmirror mir node test_out tm line line vbias {supply('mirror')} vss out_mirror", "",
               "* reference DAC, loop break joined",
-              "xdac dac0 dac1 dac2 dac3 dac4 node amp_dac amp_dac vbias vref_clamp vdd vss ref_dac", "",
-              "* comparator and latch", "xcomp node clk clkd outp outn vdd vss cur_comp",
-              "xlatch outp outn clk cmp cmpb vdd vss sa_latch", "",
+              f"xdac dac0 dac1 dac2 dac3 dac4 node amp_dac amp_dac vbias vref_clamp {supply('dac')} vss ref_dac", "",
+              "* comparator and latch", f"xcomp node clk clkd outp outn {supply('comparator')} vss cur_comp",
+              f"xlatch outp outn clk cmp cmpb {supply('latch')} vss sa_latch", "",
               "* controller, clocked by clkd",
-              "xsar clkd rst_n start cmp dac4 dac3 dac2 dac1 dac0 code4 code3 code2 code1 code0 done vdd vss sar_ctrl", "",
-              "* estimated wires", "cmir_wire  mir  vss 10f", "cnode_wire node vss 10f", "", ".ends rocmac_column"]
+              "xsar clkd rst_n start cmp dac4 dac3 dac2 dac1 dac0 code4 code3 code2 code1 code0 done "
+              f"{supply('controller')} vss sar_ctrl", "",
+              "* estimated wires", "cmir_wire  mir  vss 10f", "cnode_wire node vss 10f", "", f".ends {name}"]
     return lines
+
+
+def column_supplies():
+    return column(lambda block: f"vdd_{block}", "rocmac_column_supplies", "Column with a supply pin per block")
 
 
 def main():
     cells = Path(__file__).resolve().parent.parent / "cells"
     (cells / "rocmac_core.spice").write_text("\n".join(core()) + "\n")
     (cells / "rocmac_column.spice").write_text("\n".join(column()) + "\n")
+    benches = cells.parent / "benches" / "lib"
+    (benches / "rocmac_column_supplies.spice").write_text("\n".join(column_supplies()) + "\n")
 
 
 if __name__ == "__main__":
