@@ -70,6 +70,13 @@ vpin pin 0 0.3
 dc vsel 0 16 1 vpin 0.3 1.0 0.1
 let itest = i(vpin)
 let icol = i(vmir)
+
+* sweep for the datasheet, MAC fastest; the loop below reuses the name pin
+let vtester = v(pin)
+set wr_singlescale
+set wr_vecnames
+wrdata testpin.dat icol itest vtester
+
 let worst = 0
 let drift = 0
 let pin = 0
