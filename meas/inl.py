@@ -14,12 +14,31 @@ from table import read_table
 from transitions import MeasureError, first_transition_error, inl, transition_levels, worst
 
 
-def figures(table, offset):
+def read_run(folder):
+    """The inl bench's table and the comparator's offset from a run folder."""
+    folder = Path(folder)
+    table = read_table(folder / "inl.dat", needed=("icol", "idac", "vrbl", "vdrain"))
+    offset = read_table(folder / "offset.dat", needed=("ioffset",))["ioffset"][-1]
+    return table, offset
+
+
+def levels_of(table, offset):
     column = table["icol"][:17]
     dac = table["idac"]
     if len(column) < 17 or len(dac) < 24:
         raise MeasureError(f"{len(dac)} rows, 24 needed")
-    levels = transition_levels(column, dac, offset)
+    return transition_levels(column, dac, offset)
+
+
+def inl_by_code(table, offset):
+    """INL(c) for codes 0 to 15."""
+    return inl(levels_of(table, offset))
+
+
+def figures(table, offset):
+    column = table["icol"][:17]
+    dac = table["idac"]
+    levels = levels_of(table, offset)
     errors = inl(levels)
     value, code = worst(errors)
     rbl = table["vrbl"]
@@ -39,9 +58,7 @@ def figures(table, offset):
 
 
 def main(folder):
-    folder = Path(folder)
-    table = read_table(folder / "inl.dat", needed=("icol", "idac", "vrbl", "vdrain"))
-    offset = read_table(folder / "offset.dat", needed=("ioffset",))["ioffset"][-1]
+    table, offset = read_run(folder)
     for name, value in figures(table, offset).items():
         print(f"{name} = {value:.6g}")
 
