@@ -82,3 +82,17 @@ def test_main_fails_without_the_offset_or_a_column(tmp_path):
     write(tmp_path, columns)
     with pytest.raises(MeasureError):
         inl.main(tmp_path)
+
+
+def test_inl_of_each_code():
+    errors = inl.inl_by_code(table(gain=1.02), 0.0)
+    assert len(errors) == 16
+    assert errors[0] == pytest.approx(0.5 / 1.02 - 0.5, rel=1e-9)
+    assert errors[15] == pytest.approx(15.5 / 1.02 - 15.5, rel=1e-9)
+
+
+def test_read_run_gives_the_last_offset(tmp_path):
+    write(tmp_path, table())
+    columns, offset = inl.read_run(tmp_path)
+    assert offset == pytest.approx(2.0e-08)
+    assert len(columns["icol"]) == 24
