@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 CORE_CONFIG    := signoff/rocmac_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert crossings check test signoff deps clean
+.PHONY: all views layout picture convert crossings datasheet check test signoff deps clean
 
 all: views convert
 
@@ -48,6 +48,17 @@ convert: views
 crossings: views layout
 	$(PYTHON) scripts/crossings.py run build/crossings
 	$(PYTHON) scripts/crossings.py report build/crossings doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# datasheet from a whole sign-off run, named on the command line:
+#   make datasheet RUN_NAME="signoff run of commit abc1234"
+# ----------------------------------------------------------------------------
+
+RUN      ?= build/signoff/rocmac
+RUN_NAME ?=
+
+datasheet: deps layout
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) scripts/datasheet.py $(RUN) --name "$(RUN_NAME)"
 
 # ----------------------------------------------------------------------------
 # checks
