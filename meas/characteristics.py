@@ -295,6 +295,12 @@ def list_table(lines):
     text = [".. list-table::", "   :header-rows: 1", f"   :widths: {WIDTHS}", ""]
     for cells in [HEADINGS] + [(f"``{item.name}``", item.about, item.condition, item.least, item.typical,
                                 item.greatest, item.limit, item.unit, item.source, item.result) for item in lines]:
+        cells = [escaped(cell) for cell in cells]
         text.append(f"   * - {cells[0]}")
         text += [f"     - {cell}" for cell in cells[1:]]
     return text
+
+
+def escaped(cell):
+    """A cell of punctuation alone (%, –) would read as a section line."""
+    return f"\\{cell}" if re.fullmatch(r"[^\w\s]+", cell) else cell

@@ -187,3 +187,10 @@ def test_list_table_has_a_line_for_each_row():
     text = table.list_table([line, line])
     assert text[0] == ".. list-table::"
     assert sum(entry.startswith("   * - ") for entry in text) == 3
+
+
+def test_punctuation_cells_are_escaped():
+    line = table.line(dict(MOST, unit="%"), CORNERS, [], "not measured", [], "no bench")
+    text = table.list_table([line])
+    assert "     - \\%" in text and f"     - \\{table.NONE}" in text
+    assert "     - at most 0.5" in text
