@@ -130,7 +130,7 @@ def read_config(path, root):
         corners += more_corners
         rows += [dict(row, locked=True) for row in more_rows]
     corners += [corner["name"] for corner in data.get("corner", [])]
-    rows += [dict(row, locked=row.get("locked", False)) for row in data.get("spec", [])]
+    rows += [dict(row, locked=False) for row in data.get("spec", [])]
     return corners, rows
 
 
