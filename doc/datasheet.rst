@@ -1,0 +1,350 @@
+.. ============================================================================
+.. datasheet.rst   Datasheet of the Rocmac column
+.. ============================================================================
+
+Rocmac column datasheet
+=======================
+
+1 Description
+-------------
+
+Rocmac is one column of a current-mode compute-in-memory array on SKY130
+(sky130A, 1.8 V devices). Sixteen 8T cells hold one-bit weights. An active
+row drives its read word line to vbias, and every cell whose weight and
+activation are both 1 then sinks one unit current (1 uA at typical) from the
+read bitline. A regulated cascode holds the bitline at a fixed level, so a
+cell's current does not depend on how many rows conduct. A cascoded PMOS
+mirror copies the column current to the conversion node and, in test mode, to
+the analog pin test_out. A 5-bit SAR loop compares that copy with a reference
+DAC of replica unit cells and returns the multiply-accumulate value (MAC, 0 to
+16) as a 5-bit code.
+
+The DAC, the standing unit and the replica sinks are copies of the cell's read
+port on the same vbias, so a move of vbias, supply or temperature moves every
+threshold with the column current. No offset or gain is trimmed.
+
+The blocks are connected as drawn below.
+
+::
+
+   act[15:0] --> rwl_driver x16 --> rwl[15:0] --+
+   wwl[15:0], wbl, wblb -------------------------+--> cim_cell x16, dummy at each end
+                                                            |
+                                                           rbl
+                                                            |
+                                          bl_clamp (regulated cascode, standing unit)
+                                                            |
+                                                           mir
+                                                            |
+                                 out_mirror (follower-driven cascoded PMOS mirror) --> test_out (tm)
+                                                            | conv
+                  sar_ctrl --dac[4:0]--> ref_dac (regulated drain) ------------------> node
+                     ^                                                                  |
+                     +---- cmp <---- sa_latch <---- cur_comp (reset, preamplifier) <----+
+                     clkd <-------------------------------------+
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - rwl_driver
+     - passes vbias to its row's read word line while act is high
+   * - cim_cell
+     - 6T storage, a read switch on the weight and a 5/5 read source on rwl
+   * - bl_clamp
+     - regulated cascode from rbl to mir with the standing unit
+   * - out_mirror
+     - 36/6 mirror driven by an NMOS follower, conversion and test outputs
+   * - ref_dac
+     - 31 replica units, a half unit and a standing-current sink on a regulated
+       common drain
+   * - cur_comp
+     - 200 fF integrating node, class-AB reset level, preamplifier and the
+       delayed clock clkd
+   * - sa_latch
+     - StrongARM latch with a set-reset latch
+   * - sar_ctrl
+     - SAR controller clocked by clkd
+
+2 Conversion
+------------
+
+A conversion takes five periods of the 10 MHz clock, one for each bit. For
+bit b the controller sets the DAC word to the result so far with bit b clear
+and every lower bit set. The DAC then sinks word + 0.5 units, and the latch
+tells whether MAC is at least the result plus 2^b. MAC 5, for example, sees
+the words 15, 7, 3, 5 and 4 and ends at 00101.
+
+clkd is clk inverted and delayed by t_d, which is 3.6 to 9.3 ns over the
+corners and crossings (Design failures, item 26). The controller acts on the
+rising edge of clkd. The phases of one period are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 28 18 26
+
+   * - Interval
+     - Node
+     - Latch
+     - Controller
+   * - rising edge of clk to falling edge
+     - integrates the mirror current less the DAC current for 50 ns
+     - precharged
+     -
+   * - falling edge of clk
+     -
+     - evaluates, and the set-reset latch keeps the decision
+     -
+   * - rising edge of clkd (falling edge + t_d)
+     - reset starts
+     - holds
+     - registers the decision and sets the next word
+   * - rising edge of clkd to the next rising edge of clk
+     - held at the reset level, about 45 ns, under the new word
+     - holds
+     -
+
+start is sampled at a rising edge of clkd while the controller is idle. That
+edge sets the first word (15) and clears done. The following five rising edges
+of clkd register bits 4 to 0, and the fifth of them loads the code, returns
+the DAC word to 0 and raises done. done therefore rises at the sixth rising
+edge of clkd counted from the one that took start. The code is held until the
+next conversion ends, while done stays high only until start is taken again.
+With start held high the column converts back to back.
+
+3 Pins
+------
+
+Every logic input swings from vss to vdd. The benches drive them through
+500 ohm with 200 ps edges. The pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 22 55
+
+   * - Pin
+     - Direction
+     - Level
+     - Rules
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - Power-up is checked by rows startup and startup_mixed, with rst_n low
+       until the supply has reached 90 %.
+   * - clk
+     - input
+     - 0 to vdd
+     - 10 MHz, 50 % duty.
+   * - rst_n
+     - input
+     - 0 to vdd
+     - Asynchronous reset of the controller, active low. It must be held low
+       across at least one rising edge of clkd, and at power-up until the
+       supply has reached 90 %. The benches release it 45 ns after a rising
+       edge of clkd. In reset the DAC word and the code are 0 and done is low.
+   * - start
+     - input
+     - 0 to vdd
+     - Sampled at a rising edge of clkd while no conversion runs. The benches
+       raise it 50 ns before a falling edge of clk and hold it for one period.
+   * - act[15:0]
+     - input
+     - 0 to vdd
+     - Activations. Must be stable from two clock periods before start rises
+       until done rises.
+   * - wwl[15:0], wbl, wblb
+     - input
+     - 0 to vdd
+     - Write port of the weights. A row is written by a high wwl with wbl and
+       wblb complementary, and rows of equal data may be written together.
+       The weights must be stable, and no write may run, from two clock
+       periods before start rises until done rises.
+   * - tm
+     - input
+     - 0 to vdd
+     - Test mode, high enables test_out. Must be stable from two clock
+       periods before start rises until done rises.
+   * - vbias
+     - input
+     - 0.57 to 0.66 V (bench bias)
+     - Gate voltage of every unit device, from a source of at most 5 kohm.
+       Its load is 12.4 to 13.0 pF with the rows idle and 14.6 to 15.9 pF
+       with all 16 rows active, and a step of all 16 rows draws 0.83 to
+       0.88 pC. The DC load is gate leakage only (below 0.1 nA).
+   * - vref_clamp
+     - input
+     - 0.37 to 0.93 V (bench bias)
+     - Gate voltage of the PMOS loads of both auxiliary amplifiers, from a
+       pfet diode (W/L 4/2) that carries the auxiliary current of 1.5 uA.
+   * - code[4:0]
+     - output
+     - 0 to vdd
+     - Result, valid while done is high and held until the next conversion
+       ends. The benches load each bit with 10 fF.
+   * - done
+     - output
+     - 0 to vdd
+     - High from the end of a conversion until start is taken again. The
+       benches load it with 10 fF.
+   * - test_out
+     - output
+     - 0.3 to 1.0 V
+     - Column current less the standing unit (0 to about 16 uA), sourced while
+       tm is high into a tester of 1 kohm and 100 pF held at 0.3 to 1.0 V.
+       With tm low the pin carries no current.
+
+The vbias figures come from a design run of the vbias_load bench
+(``signoff sim signoff/rocmac.toml vbias_load`` at the five corners on commit
+8954659, extracted core, other blocks schematic). That bench feeds vbias from
+an ideal copy of the bench bias level and reads its current at 100 kHz and
+through a step of all rows. The benches make vbias from sixteen
+diode-connected read-port replicas fed by 16 uA, which is a source of about
+3.6 kohm at tt. Row convert_weak_bias adds 2 kohm to that source, past the
+5 kohm of the rule, and every corner still converts MAC 15 and 16 right, with
+vbias within 4.1 mV of its idle level at the decisions (Design review, R3-8).
+A 5 kohm source and 15.9 pF give a time constant of 80 ns, so the two periods
+between act and start are 2.5 time constants. vref_clamp is made by the pfet
+diode named above. The vbias and vref_clamp levels in the table are those of
+the bench bias at the five corners, and both references belong to the chip's
+bias generator, outside the column.
+
+4 Operating conditions
+----------------------
+
+Every row holds at the corners in the table below unless its condition names
+fewer. Supply spans 1.62 to 1.98 V and temperature -20 to 85 C. The sf and fs
+corners are included because the weights are stored in SRAM cells. The kit's
+section sf is fast NMOS and slow PMOS (nfet_01v8 moved by -27 mV and
+pfet_01v8 by -37 mV), and fs the reverse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 18 40
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss
+     - ss
+     - 1.62
+     - -20
+     - high
+   * - ff
+     - ff
+     - 1.98
+     - 85
+     - low
+   * - sf
+     - sf
+     - 1.62
+     - -20
+     - typical
+   * - fs
+     - fs
+     - 1.62
+     - 85
+     - typical
+
+Mismatch is simulated at tt with fixed seeds, one sample a run. The unit bench
+runs 30 samples, the inl and testpin benches 16, and the convert bench 8 at
+MAC 15 and 16. The first bench runs 16 samples at every corner. The crossings
+of supply, temperature and the passives that the corners leave out are
+recorded in Crossings of the specification's ranges.
+
+5 Electrical characteristics
+----------------------------
+
+Least and greatest are taken over every corner, MAC value and sample of the
+row's condition. Typical is the worst figure at tt without mismatch, and it is
+left out where the row has no such figure. The source column gives what was
+simulated. "Extracted core, other blocks schematic" means that the 16 cells,
+the dummies and the clamp come from the extracted layout and every other block
+from its schematic with estimated wire loads. "Schematic" means that every
+block comes from its schematic, and "model" would mark a figure of the
+real-number model. The result is signoff's verdict on the row in that run, and
+a miss is printed as a miss.
+
+.. include:: datasheet/characteristics.rst
+
+6 Decision noise
+----------------
+
+The noise of one decision is an estimate from a small-signal .noise analysis
+about the two states of a decision, because ngspice has no periodic noise
+analysis and its devices are silent in a transient. The noise current into the
+held node is weighted over the 50 ns integration, the preamplifier is referred
+to the node, and the latch's own noise is left out. The bench checks that the
+kit's poly resistors make thermal noise and that its weighting integrates white
+noise to 1/(2T). Four sigma of the worst estimate must fit in the 0.1 LSB that
+the first-transition row leaves to MAC 0 and MAC 1 (Design review, section 5).
+
+.. include:: datasheet/noise.rst
+
+7 Power
+-------
+
+Power is measured at tt with a 10 MHz clock, all 16 rows active and every
+weight 1, converting MAC 16 back to back with test mode off and the controller
+as kit cells. The figure is the mean over two whole conversions. The power
+bench feeds the column through a copy of its top level that gives every block
+its own supply pin, each fed from vdd through a 0 V source, so the shares add
+up to the total. The product netlist is unchanged.
+
+A share is the supply power that a block draws (its current from vdd times
+vdd), not the power that it dissipates. The mirror's share therefore includes the column current that the
+cells and the clamp sink from mir and the copy that the DAC sinks from the
+node, besides the follower and bias branches of the mirror itself. The clamp's
+and the DAC's auxiliary amplifiers make up most of the core's and the DAC's
+shares. The row drivers draw only leakage in the window, because act is held
+and the word lines charge from vbias.
+
+.. include:: datasheet/power.rst
+
+8 CI time
+----------
+
+A whole sign-off run of the column on a clean clone took 1231 s of wall time on
+8 cores, of which the column's benches took about 159 core-minutes, or about
+80 minutes on a 2-core machine. The mismatch rows take about 35 of those
+core-minutes. The core time of each bench is listed in the README.
+
+9 Plots
+-------
+
+The plots are drawn by ``make datasheet`` from the run that the captions name,
+except the picture of the core, which is rendered from the GDS of the drawn
+core.
+
+.. include:: datasheet/figures.rst
+
+10 Misses and open items
+------------------------
+
+The list below is generated from the run and the pending list.
+
+.. include:: datasheet/open.rst
+
+The real-number model of the column and its command bench, the self-checking
+Icarus bench of the controller with its reset test, the OpenROAD flow of the
+controller at its slow and fast corners, and the planted faults in the model and
+in the logic are not built yet. Until they are, the column is not signed off.
+
+11 Regeneration
+---------------
+
+The tables of sections 5 to 7, the plots and the list of section 10 are
+generated by ``scripts/datasheet.py`` from a whole sign-off run. After
+``signoff run signoff/rocmac_core.toml`` and ``signoff run signoff/rocmac.toml``
+they are written again by ``make datasheet RUN_NAME="signoff run of commit
+abc1234"``, with the commit of that run.
