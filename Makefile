@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 CORE_CONFIG    := signoff/rocmac_core.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert model sar flow crossings check test signoff deps clean
+.PHONY: all views layout picture convert model sar flow crossings datasheet check test signoff deps clean
 
 all: views convert
 
@@ -26,7 +26,7 @@ benches/lib/rows.spice: scripts/type_rows.py
 benches/lib/sweep_rows.spice benches/lib/sweep_word.spice &: scripts/type_sweeps.py
 	$(PYTHON) scripts/type_sweeps.py
 
-cells/rocmac_core.spice cells/rocmac_column.spice &: scripts/type_levels.py
+cells/rocmac_core.spice cells/rocmac_column.spice benches/lib/rocmac_column_supplies.spice &: scripts/type_levels.py
 	$(PYTHON) scripts/type_levels.py
 
 # The core's GDS is redrawn on every call, which takes about a second.
@@ -72,6 +72,17 @@ sar:
 
 flow:
 	flow/run.sh
+
+# ----------------------------------------------------------------------------
+# datasheet from a whole sign-off run, named on the command line:
+#   make datasheet RUN_NAME="signoff run of commit abc1234"
+# ----------------------------------------------------------------------------
+
+RUN      ?= build/signoff/rocmac
+RUN_NAME ?=
+
+datasheet: deps layout
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) scripts/datasheet.py $(RUN) --name "$(RUN_NAME)"
 
 # ----------------------------------------------------------------------------
 # checks
