@@ -170,6 +170,19 @@ def typical(entries, limit_sense):
     return max(values) if limit_sense == "max" else min(values)
 
 
+# Benches whose figures come from the model or the logic, not from a netlist
+# of the column; their rows name that source whatever values.csv says.
+BENCH_SOURCES = {
+    "model": "model, parameters from block runs with the extracted core",
+    "sar_sim": "controller RTL in Icarus, around the model",
+    "sar_flow": "controller routed by the OpenROAD flow",
+}
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
 def source(netlists, extracted):
     """What a row was simulated on.
 
@@ -263,7 +276,7 @@ def line(row, corners, entries, status, extracted, reason):
             raise MeasureError(f"{row['name']}: figures in values.csv, but signoff says {status!r}")
         least, greatest = spread(entry.value for entry in entries)
         typical_value = typical(entries, limit_sense)
-        where_from = source((entry.netlist for entry in entries), extracted)
+        where_from = BENCH_SOURCES.get(bench_of(row)) or source((entry.netlist for entry in entries), extracted)
     else:
         if not status.startswith("not measured"):
             raise MeasureError(f"{row['name']}: no figure in values.csv, but signoff says {status!r}")

@@ -82,7 +82,9 @@ class Run:
 
     def extracted(self, row):
         """Whether each run of the row's bench had the extracted core."""
-        bench = row["figure"].split(".")[0]
+        bench = table.bench_of(row)
+        if bench in table.BENCH_SOURCES:
+            return []
         return [runlog.extracted_core(folder) for folder in self.bench_folders(bench)]
 
     def source(self, row_name):

@@ -154,6 +154,15 @@ def test_line_of_a_met_row():
     assert (line.limit, line.source, line.result) == ("at most 0.5", "extracted core, other blocks schematic", "met")
 
 
+def test_model_and_logic_rows_name_their_own_source():
+    model_row = dict(MOST, name="model_agreement", figure="model.inl_diff_lsb")
+    line = table.line(model_row, CORNERS, entries(("tt", 0.0024)), "met on the schematic", [], None)
+    assert line.source.startswith("model")
+    logic_row = dict(MOST, name="sar_bench", figure="sar_sim.failures")
+    line = table.line(logic_row, CORNERS, entries(("tt", 0)), "met", [], None)
+    assert "Icarus" in line.source
+
+
 def test_worst_of_a_least_limit_is_the_least():
     values = entries(("tt", 83.4), ("ff", 82.06))
     line = table.line(LEAST, CORNERS, values, "met on the schematic", [False], None)
