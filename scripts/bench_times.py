@@ -4,8 +4,9 @@
 # ============================================================================
 
 """Sums, for each bench under RUN/spec, the time from writing each run's deck
-to the last write of its log, and prints a Markdown table.  The figures are
-wall seconds of single-thread runs, so their sum is the run's core time."""
+(or command line) to the last write of its log, and prints a Markdown table.
+The figures are wall seconds of the runs.  Every deck and the model bench run
+on one thread, the flow on two."""
 
 import sys
 from pathlib import Path
@@ -13,12 +14,14 @@ from pathlib import Path
 
 def bench_seconds(spec):
     table = {}
-    for deck in spec.glob("*/*/run.sp"):
-        log = deck.with_name("run.log")
+    starts = [(deck, "run.log") for deck in spec.glob("*/*/run.sp")]
+    starts += [(line, "command.log") for line in spec.glob("*/*/command.log.cmd")]
+    for start, name in starts:
+        log = start.with_name(name)
         if not log.is_file():
             raise FileNotFoundError(f"{log}: missing")
-        runs, seconds = table.get(deck.parent.parent.name, (0, 0.0))
-        table[deck.parent.parent.name] = (runs + 1, seconds + log.stat().st_mtime - deck.stat().st_mtime)
+        runs, seconds = table.get(start.parent.parent.name, (0, 0.0))
+        table[start.parent.parent.name] = (runs + 1, seconds + log.stat().st_mtime - start.stat().st_mtime)
     if not table:
         raise FileNotFoundError(f"{spec}: no runs")
     return table
