@@ -271,9 +271,11 @@ left out where the row has no such figure. The source column gives what was
 simulated. "Extracted core, other blocks schematic" means that the 16 cells,
 the dummies and the clamp come from the extracted layout and every other block
 from its schematic with estimated wire loads. "Schematic" means that every
-block comes from its schematic, and "model" would mark a figure of the
-real-number model. The result is signoff's verdict on the row in that run, and
-a miss is printed as a miss.
+block comes from its schematic. "Model" marks a figure of the real-number
+model, whose parameters come from block runs at the same corner with the
+extracted core. The controller's rows come from its RTL in Icarus or from its
+netlist as routed by the OpenROAD flow. The result is signoff's verdict on the
+row in that run, and a miss is printed as a miss.
 
 .. include:: datasheet/characteristics.rst
 
@@ -335,10 +337,11 @@ The list below is generated from the run and the pending list.
 
 .. include:: datasheet/open.rst
 
-The real-number model of the column and its command bench, the self-checking
-Icarus bench of the controller with its reset test, the OpenROAD flow of the
-controller at its slow and fast corners, and the planted faults in the model and
-in the logic are not built yet. Until they are, the column is not signed off.
+Every part of the specification is built. Row unit_drain_cold stays missed
+after three attempts, each kept as a record beside the design failures, and
+its effect on INL is 0.002 LSB. Because that row is missed, the column's
+sign-off ends in SIGNOFF OPEN, not SIGNOFF PASS, and the column is not signed
+off.
 
 11 Regeneration
 ---------------

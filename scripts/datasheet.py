@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "meas"))
 
 import characteristics as table  # noqa: E402
 import inl  # noqa: E402
+import model  # noqa: E402
 import power  # noqa: E402
 import runlog  # noqa: E402
 import testpin  # noqa: E402
@@ -45,8 +46,27 @@ TITLES = {
     "open.rst": "Missed rows and rows not run",
     "power.rst": "Power of each block at tt",
     "noise.rst": "Decision noise at each corner",
+    "model.rst": "Parameters of the model at tt",
     "figures.rst": "Plots of the datasheet",
 }
+
+# model bench figures: name, meaning, unit
+MODEL_PARAMETERS = [
+    ("iunit_ua", "unit current of a conducting cell", "uA"),
+    ("unit_sigma", "relative sigma of one cell's current", ""),
+    ("bl_shift_coef", "relative change of every conducting cell for each further conducting row", ""),
+    ("istand_ua", "core current at MAC 0 (standing unit and idle cells)", "uA"),
+    ("mirror_gain", "conversion output over mirror input", ""),
+    ("mirror_offset_ua", "conversion output at zero input", "uA"),
+    ("mirror_sigma", "relative sigma of the conversion gain", ""),
+    ("dac_base_ua", "DAC current at word 0 (half unit and replica sink)", "uA"),
+    ("dac_unit0_ua", "cell current of bit 0's group", "uA"),
+    ("dac_unit4_ua", "cell current of bit 4's group of 16", "uA"),
+    ("dac_sigma", "relative sigma of one DAC cell", ""),
+    ("offset_ua", "comparator flip current at the node", "uA"),
+    ("model_inl_lsb", "largest INL of the nominal model column", "LSB"),
+    ("transistor_inl_lsb", "largest INL of the column on transistors, same corner", "LSB"),
+]
 
 
 def banner(file, run, name):
@@ -139,6 +159,22 @@ def plot_inl(run):
     axis.set_xticks(range(0, 16, 3))
     axis.legend(ncol=5, loc="lower center", frameon=False, fontsize=8)
     save(figure, "inl.png")
+    return source
+
+
+def plot_model(run):
+    folder = run.spec / "model" / "tt"
+    printed = model.read_model_log(folder / "model.log")
+    transistor = inl.inl_by_code(*inl.read_run(folder))
+    modelled = model.inl_curve(printed["node"], printed["dac"], printed["offset"])
+    source = "model against the extracted core, other blocks schematic"
+    figure, axis = axes("INL of the model and of the transistors at tt", source, "code", "INL (LSB)")
+    axis.plot(range(len(transistor)), transistor, "o-", markersize=3, linewidth=1, label="transistors")
+    axis.plot(range(len(modelled)), modelled, "s--", markersize=3, linewidth=1, label="model")
+    axis.axhline(0, color="0.5", linewidth=0.6)
+    axis.set_xticks(range(0, 16, 3))
+    axis.legend(ncol=2, loc="lower center", frameon=False, fontsize=8)
+    save(figure, "model.png")
     return source
 
 
@@ -239,10 +275,25 @@ def write_noise(run, name):
     write(OUT / "noise.rst", text + [""])
 
 
+def write_model(run, name):
+    log = run.spec / "model" / "tt" / "command.log"
+    text = banner("model.rst", run, name)
+    text += [f"The table below gives the parameters that the model bench of the {name} took from its",
+             "block runs at tt, and the two INL figures that it compared.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 22 58 12 8", "",
+             "   * - Parameter", "     - Meaning", "     - Value", "     - Unit"]
+    for parameter, meaning, unit in MODEL_PARAMETERS:
+        text += [f"   * - {parameter}", f"     - {meaning}", f"     - {runlog.figure(log, parameter):.4g}",
+                 f"     - {unit or table.NONE}"]
+    write(OUT / "model.rst", text + [""])
+
+
 def write_figures(run, name, sources, samples):
     captions = [
         ("transfer.png", f"Code against MAC at tt from the convert bench, {name} ({sources['transfer']})."),
         ("inl.png", f"INL against code at each corner from the inl bench, {name} ({sources['inl']})."),
+        ("model.png", f"INL of the model and of the transistors at tt from the model bench, {name} "
+                      f"({sources['model']})."),
         ("testpin.png", f"Test-pin current against the column current at tt for pin voltages of 0.3 to 1.0 V, "
                         f"from the testpin bench, {name} ({sources['testpin']})."),
         ("unit.png", f"Unit current of {samples} fixed-seed mismatch samples at tt from the unit bench, {name} "
@@ -277,12 +328,14 @@ def main():
     try:
         column = Run(folder, COLUMN_CONFIG)
         core = Run(core_folder, CORE_CONFIG)
-        sources = {"transfer": plot_transfer(column), "inl": plot_inl(column), "testpin": plot_testpin(column)}
+        sources = {"transfer": plot_transfer(column), "inl": plot_inl(column), "testpin": plot_testpin(column),
+                   "model": plot_model(column)}
         sources["unit"], samples = plot_unit(column)
         draw_core()
         write_characteristics(column, core, arguments.name)
         write_power(column, arguments.name)
         write_noise(column, arguments.name)
+        write_model(column, arguments.name)
         write_figures(column, arguments.name, sources, samples)
     except (MeasureError, subprocess.CalledProcessError) as error:
         sys.exit(f"datasheet: {error}")

@@ -132,7 +132,7 @@ Two commands build and check everything from source:
 | `make flow` | places and routes the SAR controller with the kit's stock OpenROAD flow in `build/flow/` and prints its worst setup and hold slack and its route violations; about 80 s on two cores |
 | `make datasheet RUN_NAME="signoff run of commit abc1234"` | installs matplotlib at its pinned version, then draws the plots and writes the tables of `doc/datasheet.rst` into `doc/datasheet/` from the run in `build/signoff/rocmac` and `build/signoff/rocmac_core` (another with `RUN=`), named as given |
 
-`.ci/run` prints the open items, calls `make check` and prints the core time of each bench. The tools come with the machine image: ngspice 45, Icarus Verilog, Yosys with read_slang, and `signoff`.
+`.ci/run` prints the open items, calls `make check` and prints the core time of each bench. The tools come with the machine image: ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic and netgen, KLayout, OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`. `make deps` installs pytest and matplotlib at the versions pinned in `requirements.txt`.
 
 `signoff` is the project's sign-off tool and is needed to run the benches; it is installed on the machine, not in this repository. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the column is not signed off yet.
 
