@@ -269,3 +269,13 @@ comp_step benches at the locked corners.
     a source near 8/8, 2.5 times the area, which does not fit the cell's
     7 um pitch. The effect on INL is 0.002 LSB (entry 36). The row stays
     printed as missed.
+
+Model and planted faults
+------------------------
+
+40. **Fault aimed at a stretch row.** The planted mirror fault (conversion
+    output device 38 um wide against 36 um) was first aimed at row inl_tt.
+    That row is a stretch row and gates nothing, so the fault's run judged
+    nothing and the fault counted as not caught, although INL rose to 0.88
+    LSB. It is now aimed at row inl, which it fails at every corner (0.86 to
+    0.89 LSB against 0.5 LSB).
