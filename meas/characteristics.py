@@ -174,7 +174,7 @@ def typical(entries, limit_sense):
 # of the column; their rows name that source whatever values.csv says.
 BENCH_SOURCES = {
     "model": "model, parameters from block runs with the extracted core",
-    "sar_sim": "controller RTL in Icarus, around the model",
+    "sar_sim": "controller RTL in Icarus",
     "sar_flow": "controller routed by the OpenROAD flow",
 }
 

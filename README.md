@@ -61,7 +61,7 @@ The block runs and the parameters that each gives are listed below.
 
 ## 2 Results
 
-The tables below are signoff's `spec/table.md` from `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` of 2026-12-25 on commit b780035 (8 cores, 6 runs at once). The core (16 cells, the dummies and the clamp) is drawn by `layout/rocmac_core.py`, passes DRC and LVS, and is simulated from its extracted layout in every bench that includes it. The other blocks are simulated from their schematics with estimated wire loads, which is why signoff marks the column's rows "on the schematic". No figure comes from a model yet.
+The tables below are signoff's `spec/table.md` from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit b5063f3 (2026-12-25, 8 cores, empty HOME). The core (16 cells, the dummies and the clamp) is drawn by `layout/rocmac_core.py`, passes DRC and LVS, and is simulated from its extracted layout in every bench that includes it. The other blocks are simulated from their schematics with estimated wire loads, which is why signoff marks the column's rows "on the schematic". The rows model_agreement and gain_sigma come from the real-number model, whose parameters are taken from block runs with the extracted core. The SAR rows come from the controller's RTL in Icarus and from its netlist as routed by the OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same rows with their least, typical and greatest values and their sources.
 
 The drawn core's own configuration ended in SIGNOFF PASS (drc, lvs, pex, its row and its planted fault).
 
@@ -69,7 +69,7 @@ The drawn core's own configuration ended in SIGNOFF PASS (drc, lvs, pex, its row
 |---|---|---|---|---|---|---|---|
 | Bitline shift between MAC 0 and MAC 16 on the extracted core, held by its own clamp | at most 10 | 1.9061 | mV | fs | 1.4591 | 1.9061 | met |
 
-The column's configuration ended in SIGNOFF OPEN. Rows after the SAR rows are the project's own, from the design review (doc/design_review.rst). Mismatch rows run 16 or 8 fixed-seed samples at tt.
+The column's configuration ended in SIGNOFF OPEN, with 36 of 37 items of the specification met and all four planted faults caught. Rows after the SAR rows are the project's own, from the design review (doc/design_review.rst). Mismatch rows run 16 or 8 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,13 +87,13 @@ The column's configuration ended in SIGNOFF OPEN. Rows after the SAR rows are th
 | First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.13651 | LSB | fs sample 14 | 0.007942 | 0.13651 | met on the schematic |
 | Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.078389 | %FS | fs | 0.028731 | 0.078389 | met on the schematic |
 | Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 140.1 | uW | tt | 140.1 | 140.1 | met on the schematic |
-| Largest INL difference between the model and the transistors over MAC 0 to 16 | at most 0.2 |  | LSB |  |  |  | not measured |
-| Column-to-column gain-error sigma over 200 model columns (stretch) | at most 1 |  | % |  |  |  | not measured (stretch) |
-| Self-checking bench of the SAR controller around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs left unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed SAR controller, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed SAR controller, slow and fast Liberty, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route violations of the SAR controller | at most 0 |  |  |  |  |  | not measured |
+| Largest INL difference between the model and the transistors over MAC 0 to 16 | at most 0.2 | 0.002424 | LSB | tt | 0.002424 | 0.002424 | met on the schematic |
+| Column-to-column gain-error sigma over 200 model columns (stretch) | at most 1 | 0.6345 | % | tt | 0.6345 | 0.6345 | met on the schematic (stretch) |
+| Self-checking bench of the SAR controller around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed SAR controller, slow and fast Liberty, 5 % derate | at least 0 | 0.669 | ns | tt | 0.669 | 0.669 | met |
+| Worst hold slack of the routed SAR controller, slow and fast Liberty, 5 % derate | at least 0 | 0.28 | ns | tt | 0.28 | 0.28 | met |
+| Detailed-route violations of the SAR controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Code error at MAC 7, 8, 9, 11 and 12, close decisions after a railed trial, every corner | at most 0 | 0 | LSB | tt mac=7 | 0 | 0 | met on the schematic |
 | Code error with the weight write ending and tm falling or rising exactly two periods before start | at most 0 | 0 | LSB | tt mac=15 tm0=0 | 0 | 0 | met on the schematic |
 | Code error with 2 kohm added to the bench's 3.6 kohm vbias source, past the pin rule's 5 kohm | at most 0 | 0 | LSB | tt mac=15 rsource=2k | 0 | 0 | met on the schematic |
@@ -113,7 +113,7 @@ The column's configuration ended in SIGNOFF OPEN. Rows after the SAR rows are th
 | Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.88727 | %FS | tt sample 14 | 0.033077 | 0.88727 | met on the schematic |
 | Code error at MAC 15 and 16 in every one of 8 fixed-seed mismatch samples | at most 0 | 0 | LSB | tt mac=15 sample 1 | 0 | 0 | met on the schematic |
 
-Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL).
+Rows that are not met stand in `signoff/pending`, which CI prints, and every part of the specification is built. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). Three attempts at it are kept in `doc/attempts/` and described in the design failures (entry 39), and the row carries them as out of reach.
 
 ![Drawn core](doc/rocmac_core.png)
 
@@ -138,29 +138,32 @@ Two commands build and check everything from source:
 
 ## 4 CI time
 
-The tables below give the core time of each bench in `.ci/run` on a clean clone of commit 1b63698 with an empty HOME and CI=true, on 8 cores (`scripts/bench_times.py`, single-thread runs). It ended with exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the column, in 1231 s of wall time. The column's benches took about 159 core-minutes, which would be about 80 minutes on a 2-core machine. The mismatch rows (inl, testpin and convert samples) take about 35 of those core-minutes. The figures of section 2 come from the run named there, on the same design.
+The tables below give the time of each bench in `.ci/run` on a clean clone of commit b5063f3 with an empty HOME and CI=true, on 8 cores (`scripts/bench_times.py`). It ended with exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the column, in 980 s of wall time. Every deck and the model bench run on one thread, and the flow (sar_flow) on two. The column's benches took about 117 core-minutes, which would be about an hour on a 2-core machine. The mismatch rows (inl, testpin and convert samples) take about 28 of those core-minutes. The figures of section 2 come from the same run.
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| core_shift | 5 | 5 | 1.1 |
+| core_shift | 5 | 5 | 1.0 |
 | all | 5 | 5 | |
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| comp_step | 5 | 26 | 5.2 |
-| convert | 87 | 3384 | 38.9 |
-| convert_late | 20 | 629 | 31.5 |
-| first | 80 | 2301 | 28.8 |
-| headroom | 2 | 2 | 1.0 |
-| inl | 21 | 1090 | 51.9 |
-| loop | 5 | 48 | 9.6 |
-| noise | 5 | 79 | 15.8 |
-| power | 1 | 113 | 113.1 |
-| startup | 5 | 475 | 94.9 |
-| startup_mixed | 5 | 412 | 82.5 |
-| testpin | 21 | 956 | 45.5 |
-| unit | 34 | 14 | 0.4 |
-| all | 291 | 9529 | |
+| comp_step | 5 | 22 | 4.3 |
+| convert | 87 | 2378 | 27.3 |
+| convert_late | 20 | 549 | 27.4 |
+| first | 80 | 1526 | 19.1 |
+| headroom | 2 | 1 | 0.7 |
+| inl | 21 | 819 | 39.0 |
+| loop | 5 | 37 | 7.4 |
+| model | 1 | 69 | 69.2 |
+| noise | 5 | 73 | 14.6 |
+| power | 1 | 90 | 90.0 |
+| sar_flow | 1 | 68 | 67.6 |
+| sar_sim | 1 | 1 | 1.2 |
+| startup | 5 | 306 | 61.1 |
+| startup_mixed | 5 | 242 | 48.4 |
+| testpin | 21 | 801 | 38.2 |
+| unit | 34 | 11 | 0.3 |
+| all | 294 | 6993 | |
 
 ## 5 Repository
 
@@ -176,5 +179,5 @@ The tables below give the core time of each bench in `.ci/run` on a clean clone 
 | tests/ | pytest tests of `meas/` and `scripts/crossings.py`, with their inputs in `tests/cases/`; `tests/faults/` holds the planted faults |
 | scripts/ | generators of the row stimulus, the sweeps, the levels and the controller's SPICE, the model bench, the crossing runs, the datasheet's plots and tables, and report helpers |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | the datasheet (`doc/datasheet.rst`), design review, design failures and the crossing record |
+| doc/ | the datasheet (`doc/datasheet.rst`), design review, design failures and the crossing record; `doc/attempts/` keeps the three attempts at row unit_drain_cold as patches |
 | doc/datasheet/ | the datasheet's plots and tables, generated by `make datasheet` |
