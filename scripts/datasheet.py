@@ -149,16 +149,21 @@ def plot_transfer(run):
     return source
 
 
-def plot_inl(run):
-    source = run.source("inl")
-    figure, axis = axes("INL against code at each corner", source, "code", "INL (LSB)")
-    for corner in run.corners:
-        errors = inl.inl_by_code(*inl.read_run(run.spec / "inl" / corner))
-        axis.plot(range(len(errors)), errors, "o-", markersize=3, linewidth=1, label=corner)
+def plot_inl_curves(title, source, curves, png):
+    """curves: (label, INL by code, marker style) in drawing order."""
+    figure, axis = axes(title, source, "code", "INL (LSB)")
+    for label, errors, style in curves:
+        axis.plot(range(len(errors)), errors, style, markersize=3, linewidth=1, label=label)
     axis.axhline(0, color="0.5", linewidth=0.6)
     axis.set_xticks(range(0, 16, 3))
-    axis.legend(ncol=5, loc="lower center", frameon=False, fontsize=8)
-    save(figure, "inl.png")
+    axis.legend(ncol=len(curves), loc="lower center", frameon=False, fontsize=8)
+    save(figure, png)
+
+
+def plot_inl(run):
+    source = run.source("inl")
+    curves = [(corner, inl.inl_by_code(*inl.read_run(run.spec / "inl" / corner)), "o-") for corner in run.corners]
+    plot_inl_curves("INL against code at each corner", source, curves, "inl.png")
     return source
 
 
@@ -168,13 +173,8 @@ def plot_model(run):
     transistor = inl.inl_by_code(*inl.read_run(folder))
     modelled = model.inl_curve(printed["node"], printed["dac"], printed["offset"])
     source = "model against the extracted core, other blocks schematic"
-    figure, axis = axes("INL of the model and of the transistors at tt", source, "code", "INL (LSB)")
-    axis.plot(range(len(transistor)), transistor, "o-", markersize=3, linewidth=1, label="transistors")
-    axis.plot(range(len(modelled)), modelled, "s--", markersize=3, linewidth=1, label="model")
-    axis.axhline(0, color="0.5", linewidth=0.6)
-    axis.set_xticks(range(0, 16, 3))
-    axis.legend(ncol=2, loc="lower center", frameon=False, fontsize=8)
-    save(figure, "model.png")
+    curves = [("transistors", transistor, "o-"), ("model", modelled, "s--")]
+    plot_inl_curves("INL of the model and of the transistors at tt", source, curves, "model.png")
     return source
 
 
