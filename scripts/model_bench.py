@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "meas"))
 
 import model  # noqa: E402
 from table import read_table  # noqa: E402
-from transitions import MeasureError  # noqa: E402
+from transitions import MeasureError, worst  # noqa: E402
 
 # deck, mismatch on, table it writes
 BLOCKS = [
@@ -28,7 +28,6 @@ BLOCKS = [
     ("mirror_mismatch", True, "mirror_mismatch.dat"),
     ("dac", False, "dac.dat"),
     ("dac_mismatch", True, "dac_mismatch.dat"),
-    ("comparator", False, "offset.dat"),
 ]
 MODEL_SOURCES = ["model/rocmac_model.sv", "model/model_bench.sv", "rtl/sar_ctrl.sv"]
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|no such (file|vector)", re.IGNORECASE)
@@ -80,8 +79,12 @@ def column_body():
     return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
+# The comparator's offset comes from the copy of the comparator and latch that
+# the column's deck bisects on its own, so the model and the transistors share
+# that one block run.
 def block_parameters(run):
     tables = {name: read_table(run / table) for name, _, table in BLOCKS}
+    tables["comparator"] = read_table(run / "offset.dat")
     parameters = {}
     parameters.update(model.core_parameters(tables["core"]))
     parameters["unit_sigma"] = model.unit_sigma(tables["core_mismatch"])
@@ -124,15 +127,14 @@ def main():
     printed = model.read_model_log(run_model(run, parameters))
 
     columns = read_table(run / "inl.dat", needed=("icol", "idac"))
-    comparator = model.offset_ua(read_table(run / "offset.dat"))
-    transistor = (columns["icol"], columns["idac"], 1e-6 * comparator)
+    transistor = (columns["icol"], columns["idac"], 1e-6 * parameters["offset_ua"])
     modelled = (printed["node"], printed["dac"], printed["offset"])
     difference, code = model.inl_difference(modelled, transistor)
 
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
-    print(f"model_inl_lsb = {abs(model.worst(model.inl_curve(*modelled))[0]):.6g}")
-    print(f"transistor_inl_lsb = {abs(model.worst(model.inl_curve(*transistor))[0]):.6g}")
+    print(f"model_inl_lsb = {abs(worst(model.inl_curve(*modelled))[0]):.6g}")
+    print(f"transistor_inl_lsb = {abs(worst(model.inl_curve(*transistor))[0]):.6g}")
     print(f"code_errors = {printed['code_errors']}")
     print(f"inl_diff_code = {code}")
     print(f"inl_diff_lsb = {difference:.6g}")

@@ -184,13 +184,6 @@ vsel sel 0 0
             + wrdata("dac_mismatch.dat", [f"dac{c}" for c in tags]) + ".endc\n")
 
 
-def comparator():
-    return (banner("comparator.spice", "Comparator offset referred to current") + """
-vdd vdd 0 {vdd}
-.include benches/lib/comp_offset.spice
-""")
-
-
 FILES = {
     "benches/lib/sweep_rows.spice": sweep_rows,
     "benches/lib/sweep_word.spice": sweep_word,
@@ -200,7 +193,6 @@ FILES = {
     "benches/model/mirror_mismatch.spice": mirror_mismatch,
     "benches/model/dac.spice": dac,
     "benches/model/dac_mismatch.spice": dac_mismatch,
-    "benches/model/comparator.spice": comparator,
 }
 
 

@@ -57,7 +57,7 @@ The block runs and the parameters that each gives are listed below.
 | sixteen mirrors at 1 and 17 uA, mismatch on | mirror_sigma, the relative sigma of the conversion gain |
 | DAC words 0 to 23 | dac_base_ua (half unit and the output's replica sink) and dac_unit0_ua to dac_unit4_ua |
 | eight DACs at words 0 to 16, mismatch on | dac_sigma, pooled from the groups' deviations weighted by their size |
-| comparator and latch, bisection over strobes | offset_ua |
+| comparator and latch, bisection over strobes in the column's inl sweep | offset_ua, shared by the model and the transistors' INL |
 
 ## 2 Results
 
