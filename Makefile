@@ -29,12 +29,15 @@ benches/lib/sweep_rows.spice benches/lib/sweep_word.spice &: scripts/type_sweeps
 cells/rocmac_core.spice cells/rocmac_column.spice benches/lib/rocmac_column_supplies.spice &: scripts/type_levels.py
 	$(PYTHON) scripts/type_levels.py
 
-# The core's GDS is redrawn on every call, which takes about a second.
+# Every script in layout/ but the shared ones draws one block into
+# build/layout/BLOCK.gds. The GDS are redrawn on every call, in seconds.
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/canvas.py layout/picture.py,$(wildcard layout/*.py)))))
+
 layout:
-	$(KLAYOUT_PYTHON) layout/rocmac_core.py
+	@for block in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done
 
 picture: layout
-	$(KLAYOUT_PYTHON) layout/core_picture.py
+	@for block in $(DRAWN); do $(KLAYOUT_PYTHON) layout/picture.py $$block || exit 1; done
 
 # ----------------------------------------------------------------------------
 # conversion of every MAC value at typical

@@ -4,25 +4,8 @@
 # ============================================================================
 
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "rocmac_core.gds"
-
-# ----------------------------------------------------------------------------
-# layers
-# ----------------------------------------------------------------------------
-
-LAYERS = {
-    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "npc":   (95, 20), "nsdm":  (93, 44), "psdm": (94, 20),
-    "lvtn":  (125, 44), "li":   (67, 20), "mcon":  (67, 44), "met1": (68, 20),
-    "via":   (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3": (70, 20),
-    "via3":  (70, 44), "met4":  (71, 20), "capm":  (89, 44),
-}
-PINS = {"met1": (68, 16), "met2": (69, 16)}
+from canvas import CUT, Canvas, mid, new_layout, save
 
 # ----------------------------------------------------------------------------
 # plan of one pitch, um
@@ -30,10 +13,6 @@ PINS = {"met1": (68, 16), "met2": (69, 16)}
 
 ROWS = 16
 PITCH = 7.0
-SD = 0.29
-CUT = 0.17
-CUT_PITCH = 0.34
-PC_GAP = 0.24        # poly contact to diffusion, from the 0.235 um rule to P+
 
 # metal 2 buses, left and right edges
 VSS_BUS   = (0.30, 1.00)
@@ -61,134 +40,6 @@ VSS_BAND_Y = (0.12, 0.43)
 # clamp and capacitor, below the unit slots
 CLAMP_TOP = 32.0
 MIM_CAPM  = (1.50, 0.50, 17.50, 16.50)
-
-
-def mid(pair):
-    return (pair[0] + pair[1]) / 2
-
-
-def snap(value):
-    return round(value * 200) / 200
-
-
-# ----------------------------------------------------------------------------
-# drawing primitives
-# ----------------------------------------------------------------------------
-
-class Canvas:
-    def __init__(self, layout, cell):
-        self.cell = cell
-        self.layers = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-        self.pins = {name: layout.layer(*pair) for name, pair in PINS.items()}
-        self.dy = 0.0
-
-    def box(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        self.cell.shapes(self.layers[layer]).insert(
-            db.DBox(snap(x1), snap(y1 + self.dy), snap(x2), snap(y2 + self.dy)))
-
-    def label(self, layer, name, x1, y1, x2, y2):
-        box = db.DBox(snap(x1), snap(y1 + self.dy), snap(x2), snap(y2 + self.dy))
-        self.cell.shapes(self.pins[layer]).insert(box)
-        self.cell.shapes(self.pins[layer]).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
-
-    # contacts and vias
-
-    def mcon(self, x, y):
-        h = CUT / 2
-        self.box("mcon", x - h, y - h, x + h, y + h)
-        self.box("met1", x - h - 0.06, y - h - 0.06, x + h + 0.06, y + h + 0.06)
-
-    def via(self, x, y):
-        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("met1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
-        self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-
-    def stack(self, x, y):
-        self.mcon(x, y)
-        self.via(x, y)
-
-    def strap(self, x, y1, y2, vias=True):
-        """Metal 1 over a li column from y1 to y2, with mcons and optional vias"""
-        h = CUT / 2
-        self.box("met1", x - 0.13, y1 - 0.06, x + 0.13, y2 + 0.06)
-        y = y1 + h
-        while y + h <= y2 + 1e-6:
-            self.box("mcon", x - h, y - h, x + h, y + h)
-            y += 0.36
-        if vias:
-            # Start 0.105 in, so that the strap's end encloses the via by 0.09 (via.5a).
-            y = y1 + 0.105
-            while y + 0.105 <= y2 + 1e-6:
-                self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-                y += 0.64
-
-    def poly_contact(self, x, y):
-        h = CUT / 2
-        self.box("licon", x - h, y - h, x + h, y + h)
-        self.box("li", x - h - 0.08, y - h - 0.03, x + h + 0.08, y + h + 0.03)
-        self.box("npc", x - h - 0.1, y - h - 0.1, x + h + 0.1, y + h + 0.1)
-
-    def cuts(self, y1, y2):
-        count = max(1, int((y2 - y1 - 0.12 - CUT) / CUT_PITCH + 1e-6) + 1)
-        span = count * CUT_PITCH - (CUT_PITCH - CUT)
-        start = snap(y1 + (y2 - y1 - span) / 2) + CUT / 2
-        return [start + n * CUT_PITCH for n in range(count)]
-
-    def li_v(self, x, y1, y2):
-        self.box("li", x - CUT / 2, y1, x + CUT / 2, y2)
-
-    def li_h(self, x1, x2, y):
-        self.box("li", x1, y - CUT / 2, x2, y + CUT / 2)
-
-    # devices
-
-    def mos(self, x, y, w, l, pad=None, pad_x=None):
-        """One gate across a diffusion from (x, y), contacted on both sides.
-
-        pad is "top" or "bottom" for a gate contact beyond the diffusion.
-        Returns the centres of the contact columns and of the gate contact.
-        """
-        self.box("diff", x, y, x + 2 * SD + l, y + w)
-        gate = (x + SD, x + SD + l)
-        poly = [y - 0.13, y + w + 0.13]
-        contact = None
-        if pad:
-            cx = mid(gate) if pad_x is None else pad_x
-            if pad == "top":
-                cy = y + w + PC_GAP + CUT / 2
-                poly[1] = cy + CUT / 2 + 0.08
-            else:
-                cy = y - PC_GAP - CUT / 2
-                poly[0] = cy - CUT / 2 - 0.08
-            self.box("poly", min(gate[0], cx - CUT / 2 - 0.08), cy - 0.165,
-                     max(gate[1], cx + CUT / 2 + 0.08), cy + 0.165)
-            self.poly_contact(cx, cy)
-            contact = (cx, cy)
-        self.box("poly", gate[0], poly[0], gate[1], poly[1])
-
-        centres = self.cuts(y, y + w)
-        li = (min(centres[0] - CUT / 2 - 0.08, y + w / 2 - 0.18),
-              max(centres[-1] + CUT / 2 + 0.08, y + w / 2 + 0.18))
-        left = x + 0.06 + CUT / 2
-        right = gate[1] + 0.06 + CUT / 2
-        for cx in (left, right):
-            for cy in centres:
-                self.box("licon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
-            self.li_v(cx, *li)
-        return {"left": left, "right": right, "gate": contact, "cuts": centres, "li": li}
-
-    def tap(self, x1, x2, y1, y2):
-        """Contacted tap column; the implant comes from the pitch's plan"""
-        self.box("tap", x1, y1, x2, y2)
-        cx = (x1 + x2) / 2
-        centres = self.cuts(y1, y2)
-        for cy in centres:
-            self.box("licon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
-        lo, hi = centres[0] - CUT / 2 - 0.08, centres[-1] + CUT / 2 + 0.08
-        self.li_v(cx, lo, hi)
-        return cx, lo, hi
 
 
 # ----------------------------------------------------------------------------
@@ -390,18 +241,8 @@ def clamp(c):
 
 
 def mim(c, amp_x):
-    # plates: capm over the metal 3 bottom plate, metal 4 top plate on via3
     x1, y1, x2, y2 = MIM_CAPM
-    c.box("met3", x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
-    c.box("capm", x1, y1, x2, y2)
-    c.box("met4", x1 - 0.02, y1 - 0.02, x2 + 0.02, y2 + 0.02)
-    y = y1 + 0.3
-    while y + 0.2 <= y2 - 0.3 + 1e-6:
-        x = x1 + 0.3
-        while x + 0.2 <= x2 - 0.3 + 1e-6:
-            c.box("via3", x, y, x + 0.2, y + 0.2)
-            x += 1.0
-        y += 1.0
+    c.mim(x1, y1, x2, y2)
 
     # bottom plate to the vss bus
     c.box("met3", VSS_BUS[0], y1 - 0.14, x1, y2 + 0.14)
@@ -434,9 +275,7 @@ SLOTS = [
 
 
 def draw():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("rocmac_core")
+    layout, top = new_layout("rocmac_core")
     c = Canvas(layout, top)
 
     # clamp at the foot of the bitline
@@ -480,10 +319,7 @@ def draw():
 
 
 def main():
-    layout = draw()
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
-    print(f"wrote {GDS.relative_to(ROOT)}")
+    save(draw(), "rocmac_core")
 
 
 if __name__ == "__main__":

@@ -206,7 +206,7 @@ def draw_core():
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise MeasureError("PYTHON_EXE is not set, so the core cannot be drawn")
-    subprocess.run([python, str(ROOT / "layout" / "core_picture.py"), str(OUT / "core.png")], check=True)
+    subprocess.run([python, str(ROOT / "layout" / "picture.py"), "rocmac_core", str(OUT / "core.png")], check=True)
 
 
 # ----------------------------------------------------------------------------
