@@ -40,7 +40,8 @@ xcore wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_
 
 * mirror, DAC and comparator joined as in the column; 0 V sources read
 * the two output currents
-xmirror mir conv test_out tm line line vbias vdd 0 out_mirror
+xmirror mir conv park test_out tm vdd line line vbias vdd 0 out_mirror
+xpark   park vdd 0 park_sink
 vtm   tm 0 0
 rtester test_out pin 1k
 vpin pin 0 0.5

@@ -37,7 +37,8 @@ xcell15 wwl wbl wblb rwl rbl vdd 0 cim_cell
 
 * clamp, loop closed, into the real mirror with its outputs at their levels
 xclamp  rbl mir amp amp vbias vref_clamp vdd 0 bl_clamp
-xmirror mir conv test_out tm line line vbias vdd 0 out_mirror
+xmirror mir conv park test_out tm vdd line line vbias vdd 0 out_mirror
+xpark   park vdd 0 park_sink
 vconv   conv 0 0.8
 vtm     tm 0 0
 rtester test_out pin 1k

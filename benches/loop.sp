@@ -43,7 +43,8 @@ xcore wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_
 + wbl wblb rbl mir clamp_out clamp_in vbias vref_clamp vdd 0 rocmac_core
 
 * mirror, loop opened at fol and line, test mode off
-xmirror mir node test_out tm mirror_out mirror_in vbias vdd 0 out_mirror
+xmirror mir node park test_out tm vdd mirror_out mirror_in vbias vdd 0 out_mirror
+xpark   park vdd 0 park_sink
 vtm     tm 0 0
 rtester test_out pin 1k
 ctester test_out 0 100p

@@ -57,7 +57,8 @@ xcore wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_
 vmir mir mir_core 0
 
 * mirror in test mode, conversion output at the node's reset level
-xmirror mir node test_out tm line line vbias vdd 0 out_mirror
+xmirror mir node park test_out tm vdd line line vbias vdd 0 out_mirror
+xpark   park vdd 0 park_sink
 vtm   tm 0 {vdd}
 vnode node 0 0.8
 

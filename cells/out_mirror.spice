@@ -2,7 +2,7 @@
 * out_mirror.spice   Level-shifted cascoded PMOS output mirror
 * ============================================================================
 
-.subckt out_mirror mir conv test_out tm fol line vbias vdd vss
+.subckt out_mirror mir conv park test_out tm sel fol line vbias vdd vss
 
 * input side
 * L sets the matching and W/L the headroom. The kit gives pfet_01v8 a
@@ -69,9 +69,10 @@ xfsr22 fs22     vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 
 xfsw23 fol      vdd   fs23  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
 xfsr23 fs23     vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
 
-* conversion output
+* conversion output, steered between conv and park
 xcv    dcv      line  vdd   vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58       $ copy of the input device
-xccv   conv     vcasp dcv   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ copy of the input cascode
+xccv   conv     gconv dcv   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ copy of the input cascode
+xcpk   park     gpark dcv   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58         $ copy of the input cascode
 
 * test output
 xts    dts      line  vdd   vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58       $ copy of the input device
@@ -91,10 +92,25 @@ xtmp   tmb      tm    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xtmn   tmb      tm    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives two gates
 xten   gtest    tm    vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the low vcasp
 xtoff  gtest    tm    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
-xsen   gsink    tmb   vcasn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the high vcasn
+xsen   gsink    tmb   vcasn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes vcasn at high vdd
+xsenn  gsink    tm    vcasn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, passes vcasn at 1.62 V and -20 C
 xsoff  gsink    tmb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static
 
+* Column select. Each cascode gate is passed vcasp by an nfet, fast, and
+* pulled to vdd by a long pfet, slow, so the cascode being selected turns on
+* before the other one turns off and dcv never floats.
+xslp   selb     sel   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ balanced edges
+xsln   selb     sel   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xscn   gconv    sel   vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the low vcasp
+xscp   gconv    sel   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ long, turns off after the other turns on
+xspn   gpark    selb  vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the low vcasp
+xspp   gpark    selb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ long, turns off after the other turns on
+
 * cascode bias, one replica unit each
+* A select swap dumps a cascode gate's charge onto vcasp. Without this
+* capacitor vcasp jumps 350 mV, the input device leaves saturation and the
+* output current swings -50 to +20 % for 100 ns.
+xcvp   vcasp    vss             sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                       $ holds a swap's kick near 27 mV
 xbp    vcasp    vcasp vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ VSG 1.52 V at sf, leaves the input device 0.29 V at 17 units
 xbsw   vcasp    vdd   bu    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
 xbsr   bu       vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device

@@ -43,8 +43,9 @@ def column(supply=lambda block: "vdd", name="rocmac_column", title="Rocmac colum
     lines += [f"xdrv{row:<2d} act{row:<2d} rwl{row:<2d} vbias {supply('drivers')} vss rwl_driver" for row in ROWS]
     lines += ["", "* cells and clamp, loop break joined", f"xcore {words('wwl')}", f"+ {words('rwl')}",
               f"+ wbl wblb rbl mir amp_clamp amp_clamp vbias vref_clamp {supply('core')} vss rocmac_core", "",
-              "* mirror, loop break joined",
-              f"xmirror mir node test_out tm line line vbias {supply('mirror')} vss out_mirror", "",
+              "* mirror, loop break joined, always selected",
+              f"xmirror mir node park test_out tm {supply('mirror')} line line vbias {supply('mirror')} vss out_mirror",
+              f"xpark park {supply('mirror')} vss park_sink", "",
               "* reference DAC, loop break joined",
               f"xdac dac0 dac1 dac2 dac3 dac4 node amp_dac amp_dac vbias vref_clamp {supply('dac')} vss ref_dac", "",
               "* comparator and latch", f"xcomp node clk clkd outp outn {supply('comparator')} vss cur_comp",

@@ -111,6 +111,7 @@ def core_mismatch():
 MIRROR_LOAD = """\
 vtm   tm 0 0
 vpin  pin 0 0.5
+xpark park vdd 0 park_sink
 .param vnode = 0.8
 """
 
@@ -120,7 +121,7 @@ def mirror():
 * mirror input drawn by a swept sink, 1 to 17 uA
 vctl ctl 0 1
 bmir mir 0 i = 1e-6*v(ctl)
-xmirror mir conv test_out tm line line vbias vdd 0 out_mirror
+xmirror mir conv park test_out tm vdd line line vbias vdd 0 out_mirror
 rtester test_out pin 1k
 vconv conv 0 {vnode}
 """ + MIRROR_LOAD + """
@@ -136,7 +137,7 @@ def mirror_mismatch():
     tags = range(1, MIRROR_COPIES + 1)
     copies = "\n".join(
         f"bmir{c} mir{c} 0 i = 1e-6*v(ctl)\n"
-        f"xmirror{c} mir{c} conv{c} test{c} tm line{c} line{c} vbias vdd 0 out_mirror\n"
+        f"xmirror{c} mir{c} conv{c} park test{c} tm vdd line{c} line{c} vbias vdd 0 out_mirror\n"
         f"rtester{c} test{c} pin 1k\n"
         f"vconv{c} conv{c} 0 {{vnode}}\n" for c in tags)
     return (banner("mirror_mismatch.spice", "Conversion gain of several mirrors") + "\n" + BIAS + """
