@@ -55,10 +55,18 @@ xlatch outp outn clk q qb vdd 0 sa_latch
 * Bench current at the node: the bisection sets it between strobes
 iinj 0 node 0
 
-* clock, and DAC words 3 and 1 before word 0, changed 6 ns after each fall
+* clock, and DAC words 3 and 1 before the first word-0 trial and word 1 before
+* every later one, changed 6 ns after each fall
 vclk clk_s 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 rclk clk_s clk 500
-vd0 d0_s 0 pwl(0 0 1n 0 1.2n {vdd} 206n {vdd} 206.2n 0)
+vd0 d0_s 0 pwl(0 0 1n 0 1.2n {vdd} 206n {vdd} 206.2n 0
++ 306n 0 306.2n {vdd} 406n {vdd} 406.2n 0
++ 506n 0 506.2n {vdd} 606n {vdd} 606.2n 0
++ 706n 0 706.2n {vdd} 806n {vdd} 806.2n 0
++ 906n 0 906.2n {vdd} 1006n {vdd} 1006.2n 0
++ 1106n 0 1106.2n {vdd} 1206n {vdd} 1206.2n 0
++ 1306n 0 1306.2n {vdd} 1406n {vdd} 1406.2n 0
++ 1506n 0 1506.2n {vdd} 1606n {vdd} 1606.2n 0)
 rd0 d0_s d0 500
 vd1 d1_s 0 pwl(0 0 1n 0 1.2n {vdd} 106n {vdd} 106.2n 0)
 rd1 d1_s d1 500
@@ -80,22 +88,23 @@ let idac_word0 = op1.idac0
 let iconv_mac0 = op1.iconv0
 alter vact0 dc = 0
 
-* Bisection of the bench current, one step a strobe at word 0. The flip
-* current over the first unit is t(0), offsets and mismatch included.
+* Bisection of the bench current, one step a word-0 strobe after a word-1
+* trial. The flip current over the first unit is t(0), offsets and mismatch
+* included.
 set lo = 0
 set hi = 1.2e-6
 set mid = 0.6e-6
 alter iinj dc = $mid
 save v(q) v(vdd)
 stop when time = 308n
-stop when time = 408n
 stop when time = 508n
-stop when time = 608n
 stop when time = 708n
-stop when time = 808n
 stop when time = 908n
-stop when time = 1008n
-tran 0.5n 1.02u
+stop when time = 1108n
+stop when time = 1308n
+stop when time = 1508n
+stop when time = 1708n
+tran 0.5n 1.72u
 repeat 8
   let last = length(v(q)) - 1
   let qnow = v(q)[last]
@@ -124,6 +133,7 @@ set offset = "$&offset"
 delete all
 alter @vact0[pwl] = [ 0 $vsup 50n $vsup 50.2n 0 ]
 alter @vrest[pwl] = [ 0 $vsup 50n $vsup 50.2n 0 ]
+alter @vd0[pwl] = [ 0 0 1n 0 1.2n $vsup 206n $vsup 206.2n 0 ]
 alter iinj dc = 0
 save i(vconv)
 tran 1n 760n
