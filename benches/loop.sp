@@ -6,8 +6,11 @@ Rocmac loop bench: phase margins of the clamp, mirror and DAC loops
 .include benches/lib/bias.spice
 .include cells/rocmac_core.spice
 
-* heavy = 0 is MAC 0 at word 0, heavy = 1 is MAC 16 at word 23
-.param heavy = 0
+* state 0 is MAC 0 at word 0 and state 1 MAC 16 at word 23, with test mode
+* off; states 2 and 3 repeat them in test mode for the mirror loop alone
+.param state = 0
+.param heavy = {state - 2*floor(state/2)}
+.param testmode = {floor(state/2)}
 
 * supply and bias
 vdd   vdd 0 {vdd}
@@ -45,7 +48,7 @@ xcore wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_
 * mirror, loop opened at fol and line, test mode off
 xmirror mir node park test_out tm vdd mirror_out mirror_in vbias vdd 0 out_mirror
 xpark   park vdd 0 park_sink
-vtm     tm 0 0
+vtm     tm 0 {vdd*testmode}
 rtester test_out pin 1k
 ctester test_out 0 100p
 vpin    pin 0 0.65
@@ -76,13 +79,17 @@ vprobe_dac    dac_in    dac_out    dc 0 ac 0
 iprobe_dac    0 dac_out    dc 0 ac 0
 
 .control
-foreach state 0 1
-  alterparam heavy=$state
+foreach state 0 1 2 3
+  alterparam state=$state
   reset
   op
   let node_v = v(node)
   set bias_$state = $curplot
-  foreach loop clamp mirror dac
+  set loops = ( clamp mirror dac )
+  if $state > 1
+    set loops = ( mirror )
+  end
+  foreach loop $loops
 
     * voltage injection, then current injection
     alter vprobe_$loop ac=1
@@ -108,14 +115,19 @@ foreach state 0 1
   end
 end
 
-* figures, the mirror and DAC margins as the worse of their two states
+* figures, the mirror margin as the worst of its four states and the DAC's
+* as the worse of its two
 let pm_mac0_deg         = {$result_clamp_0}.pm
 let pm_mac16_deg        = {$result_clamp_1}.pm
 let pm_mirror_mac0      = {$result_mirror_0}.pm
 let pm_mirror_mac16     = {$result_mirror_1}.pm
 let pm_dac_word0        = {$result_dac_0}.pm
 let pm_dac_word23       = {$result_dac_1}.pm
-let pm_mirror_deg       = (pm_mirror_mac0 + pm_mirror_mac16 - abs(pm_mirror_mac0 - pm_mirror_mac16))/2
+let pm_mirror_tm_mac0   = {$result_mirror_2}.pm
+let pm_mirror_tm_mac16  = {$result_mirror_3}.pm
+let pm_mirror_off       = (pm_mirror_mac0 + pm_mirror_mac16 - abs(pm_mirror_mac0 - pm_mirror_mac16))/2
+let pm_mirror_tm        = (pm_mirror_tm_mac0 + pm_mirror_tm_mac16 - abs(pm_mirror_tm_mac0 - pm_mirror_tm_mac16))/2
+let pm_mirror_deg       = (pm_mirror_off + pm_mirror_tm - abs(pm_mirror_off - pm_mirror_tm))/2
 let pm_dac_deg          = (pm_dac_word0 + pm_dac_word23 - abs(pm_dac_word0 - pm_dac_word23))/2
 let fu_clamp_mac0_mhz   = {$result_clamp_0}.fu_mhz
 let fu_clamp_mac16_mhz  = {$result_clamp_1}.fu_mhz
@@ -126,7 +138,7 @@ let fu_dac_word23_mhz   = {$result_dac_1}.fu_mhz
 let node_mac0_v         = {$bias_0}.node_v
 let node_mac16_v        = {$bias_1}.node_v
 print pm_mac0_deg pm_mac16_deg pm_mirror_deg pm_dac_deg
-print pm_mirror_mac0 pm_mirror_mac16 pm_dac_word0 pm_dac_word23
+print pm_mirror_mac0 pm_mirror_mac16 pm_mirror_tm_mac0 pm_mirror_tm_mac16 pm_dac_word0 pm_dac_word23
 print fu_clamp_mac0_mhz fu_clamp_mac16_mhz fu_mirror_mac0_mhz fu_mirror_mac16_mhz fu_dac_word0_mhz fu_dac_word23_mhz
 print node_mac0_v node_mac16_v
 .endc
