@@ -49,24 +49,14 @@ rtester test_out pin 1k
 ctester test_out 0 100p
 vpin    pin 0 0.65
 
-* DAC, loop opened at amp and gate, word 0 or 23 (bit 3 clear in both)
-vd4 d4 0 {vdd*heavy}
-vd3 d3 0 0
-vd2 d2 0 {vdd*heavy}
-vd1 d1 0 {vdd*heavy}
-vd0 d0 0 {vdd*heavy}
-xdac d0 d1 d2 d3 d4 node dac_out dac_in vbias vref_clamp vdd 0 ref_dac
+* DAC and comparator node
+.include benches/lib/dac_stage.spice
 
-* comparator node: its capacitance, and the reset level through a high
-* resistance. ibalance supplies the DAC's excess (word + 0.5 - MAC units) so
-* that the node stays near 0.8 V in both states.
-cnode     node 0 200f
-rnode     node reset_level 100k
-vreset    reset_level 0 0.8
+* ibalance supplies the DAC's excess (word + 0.5 - MAC units) so that the
+* node stays near 0.8 V in both states.
 ibalance  0 node {0.5u + 7u*heavy}
 
-* Tian probes: a series source from the driving side (_out) to the driven
-* side (_in), and a current source into the driving side
+* Tian probes, as tian.spice names them
 vprobe_clamp  clamp_in  clamp_out  dc 0 ac 0
 iprobe_clamp  0 clamp_out  dc 0 ac 0
 vprobe_mirror mirror_in mirror_out dc 0 ac 0
@@ -82,28 +72,7 @@ foreach state 0 1
   let node_v = v(node)
   set bias_$state = $curplot
   foreach loop clamp mirror dac
-
-    * voltage injection, then current injection
-    alter vprobe_$loop ac=1
-    alter iprobe_$loop ac=0
-    ac dec 20 1 10g
-    set injected = $curplot
-    alter vprobe_$loop ac=0
-    alter iprobe_$loop ac=1
-    ac dec 20 1 10g
-    alter iprobe_$loop ac=0
-
-    * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2)
-    let tv = -{$injected}.v({$loop}_out)/{$injected}.v({$loop}_in)
-    let ti = -(1 + i(vprobe_$loop))/i(vprobe_$loop)
-    let gain = (tv*ti - 1)/(tv + ti + 2)
-    let magnitude = abs(gain)
-    let phase = 180/pi*cph(gain)
-    meas ac fu when magnitude=1 fall=1 > /dev/null
-    meas ac phase_fu find phase at=fu > /dev/null
-    let pm = 180 + phase_fu
-    let fu_mhz = fu/1e6
-    set result_{$loop}_{$state} = $curplot
+.include benches/lib/tian.spice
   end
 end
 
