@@ -39,7 +39,8 @@ IMPLANT  = 1.10
 VSS_RAIL   = (0.12, 0.43)
 VBIAS_RAIL = (6.08, 6.37)
 
-# metal 2 tracks across a row, centres
+# Tracks across a row, centres. sum runs on metal 3 and the others on metal
+# 2, which keeps sum's coupling to the switch gates and to lim small.
 SUM_Y  = 3.41
 GATE_Y = (4.45, 4.95, 5.45)
 LOW_Y  = (1.35, 1.95, 2.55)
@@ -49,20 +50,22 @@ VSS_BUS   = (-1.60, -0.80)
 VBIAS_BUS = (-2.80, -2.20)
 
 # right collectors, metal 1, from the array out
-COLLECTORS = ["sum", "lim", "on2", "on3", "on4", "on1", "on0"]
+COLLECTORS      = ["lim", "on2", "on3", "on4", "on1", "on0", "sum"]
 COLLECTOR_X0    = 97.40
 COLLECTOR_PITCH = 0.90
 
 # periphery: amplifier, cascode, load, capacitor, input inverters
-XP = 104.0
-VDD_BUS_X = (XP + 11.0, XP + 11.6)
-VSS_BUS_X = (XP + 12.2, XP + 12.8)
-INVERTER_Y = 31.2
+XP             = 104.0
+VDD_BUS_X      = (XP + 11.0, XP + 11.6)
+VSS_BUS_X      = (XP + 12.2, XP + 12.8)
+INVERTER_Y     = 31.2
 INVERTER_PITCH = 3.6
 
-# inverter row of each bit, from the bottom; keeps every output clear of
-# the row tracks that pass its collector
+# Inverter row of each bit, from the bottom. This order keeps each output's
+# via clear of the row tracks that pass its collector.
 INVERTER_ROW = {1: 0, 2: 1, 0: 2, 3: 3, 4: 4}
+
+# metal 3 lines from the collectors into the periphery
 LIM_LINE_Y = 14.0
 SUM_LINE_Y = 20.325
 
@@ -136,7 +139,7 @@ def unit(c, ox, kind):
         c.li_h(source["right"] - CUT / 2, switch["left"] + CUT / 2, switch["cuts"][0])
         c.mcon(switch["right"], switch["cuts"][0])
         c.box("met1", switch["right"] - 0.16, SWITCH_Y, switch["right"] + 0.16, SWITCH_Y + 0.40)
-        c.via(switch["right"], switch["cuts"][0])
+        lift(c, switch["right"], switch["cuts"][0])
         points.append(("sum", switch["right"]))
 
         # gate stub up to its track
@@ -213,6 +216,10 @@ def array(c):
                 slots[kind["drain"] if kind["gate"] is None else kind["source"]] = LOW_Y[kind["low"]]
         for net, y in slots.items():
             xs = [x for name, x in points if name == net]
+            if net == "sum":
+                line3(c, min(xs), collector_x(net), y)
+                lift(c, collector_x(net), y)
+                continue
             if net in COLLECTORS:
                 end = collector_x(net)
                 c.via(end, y)
