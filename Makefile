@@ -5,7 +5,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIG := signoff/rocmac.toml
-CORE_CONFIG    := signoff/rocmac_core.toml
+BLOCK_CONFIGS  := signoff/rocmac_core.toml signoff/rocmac_dac.toml
 export TMPDIR := /tmp
 
 .PHONY: all views layout picture convert model sar flow crossings datasheet check test signoff deps clean
@@ -97,8 +97,9 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks alone first, then the column with every drawn block extracted
 signoff: views layout
-	signoff run $(CORE_CONFIG)
+	@for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(SIGNOFF_CONFIG)
 
 check: test layout signoff
