@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 BLOCK_CONFIGS  := signoff/rocmac_core.toml signoff/rocmac_dac.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert model sar flow crossings datasheet check test signoff deps clean
+.PHONY: all views layout picture convert model sar flow crossings mismatch datasheet check test signoff deps clean
 
 all: views convert
 
@@ -61,6 +61,20 @@ model: views layout
 crossings: views layout
 	$(PYTHON) scripts/crossings.py run build/crossings
 	$(PYTHON) scripts/crossings.py report build/crossings doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# mismatch on another draw of 16 samples, outside CI:
+#   make mismatch SEED=7
+# ----------------------------------------------------------------------------
+
+SEED ?= 7
+
+mismatch: views layout
+	signoff sim $(SIGNOFF_CONFIG) inl testpin --corner tt,ss,ff --samples 16 --seed $(SEED) --out build/mismatch/corners > build/mismatch_corners.log
+	signoff sim $(SIGNOFF_CONFIG) first --corner tt --samples 16 --seed $(SEED) --out build/mismatch/first > build/mismatch_first.log
+	signoff sim $(SIGNOFF_CONFIG) convert --corner tt --samples 16 --seed $(SEED) --at mac=15,16 --out build/mismatch/convert > build/mismatch_convert.log
+	$(PYTHON) scripts/mismatch.py build/mismatch --seed $(SEED) > build/mismatch.rst
+	mv build/mismatch.rst doc/mismatch.rst
 
 # ----------------------------------------------------------------------------
 # Icarus benches of the SAR controller
