@@ -73,7 +73,7 @@ mismatch: views layout
 	signoff sim $(SIGNOFF_CONFIG) inl testpin --corner tt,ss,ff --samples 16 --seed $(SEED) --out build/mismatch/corners > build/mismatch_corners.log
 	signoff sim $(SIGNOFF_CONFIG) first --corner tt --samples 16 --seed $(SEED) --out build/mismatch/first > build/mismatch_first.log
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt --samples 16 --seed $(SEED) --at mac=15,16 --out build/mismatch/convert > build/mismatch_convert.log
-	$(PYTHON) scripts/mismatch.py build/mismatch --seed $(SEED) > build/mismatch.rst
+	$(PYTHON) scripts/mismatch_record.py build/mismatch --seed $(SEED) > build/mismatch.rst
 	mv build/mismatch.rst doc/mismatch.rst
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# mismatch.py   Writes the record of a mismatch run on another draw
+# mismatch_record.py   Writes the record of a mismatch run on another draw
 # ============================================================================
 
 import argparse
