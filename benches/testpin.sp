@@ -14,24 +14,24 @@ vwwl  wwl_on 0 {vdd}
 vwbl  wbl 0 {vdd}
 vwblb wblb 0 0
 
-* rows 0 to sel-1 active
-vsel sel 0 0
-bact15 act15 0 v = {vdd} * (v(sel) > 15.5)
-bact14 act14 0 v = {vdd} * (v(sel) > 14.5)
-bact13 act13 0 v = {vdd} * (v(sel) > 13.5)
-bact12 act12 0 v = {vdd} * (v(sel) > 12.5)
-bact11 act11 0 v = {vdd} * (v(sel) > 11.5)
-bact10 act10 0 v = {vdd} * (v(sel) > 10.5)
-bact9  act9  0 v = {vdd} * (v(sel) > 9.5)
-bact8  act8  0 v = {vdd} * (v(sel) > 8.5)
-bact7  act7  0 v = {vdd} * (v(sel) > 7.5)
-bact6  act6  0 v = {vdd} * (v(sel) > 6.5)
-bact5  act5  0 v = {vdd} * (v(sel) > 5.5)
-bact4  act4  0 v = {vdd} * (v(sel) > 4.5)
-bact3  act3  0 v = {vdd} * (v(sel) > 3.5)
-bact2  act2  0 v = {vdd} * (v(sel) > 2.5)
-bact1  act1  0 v = {vdd} * (v(sel) > 1.5)
-bact0  act0  0 v = {vdd} * (v(sel) > 0.5)
+* rows 0 to MAC-1 active
+vmac mac_value 0 0
+bact15 act15 0 v = {vdd} * (v(mac_value) > 15.5)
+bact14 act14 0 v = {vdd} * (v(mac_value) > 14.5)
+bact13 act13 0 v = {vdd} * (v(mac_value) > 13.5)
+bact12 act12 0 v = {vdd} * (v(mac_value) > 12.5)
+bact11 act11 0 v = {vdd} * (v(mac_value) > 11.5)
+bact10 act10 0 v = {vdd} * (v(mac_value) > 10.5)
+bact9  act9  0 v = {vdd} * (v(mac_value) > 9.5)
+bact8  act8  0 v = {vdd} * (v(mac_value) > 8.5)
+bact7  act7  0 v = {vdd} * (v(mac_value) > 7.5)
+bact6  act6  0 v = {vdd} * (v(mac_value) > 6.5)
+bact5  act5  0 v = {vdd} * (v(mac_value) > 5.5)
+bact4  act4  0 v = {vdd} * (v(mac_value) > 4.5)
+bact3  act3  0 v = {vdd} * (v(mac_value) > 3.5)
+bact2  act2  0 v = {vdd} * (v(mac_value) > 2.5)
+bact1  act1  0 v = {vdd} * (v(mac_value) > 1.5)
+bact0  act0  0 v = {vdd} * (v(mac_value) > 0.5)
 xdrv15 act15 rwl15 vbias vdd 0 rwl_driver
 xdrv14 act14 rwl14 vbias vdd 0 rwl_driver
 xdrv13 act13 rwl13 vbias vdd 0 rwl_driver
@@ -62,45 +62,5 @@ xpark   park vdd 0 park_sink
 vtm   tm 0 {vdd}
 vnode node 0 0.8
 
-* tester: 1 kohm and 100 pF, pin swept 0.3 to 1.0 V
-rtester test_out pin 1k
-ctester test_out 0 100p
-vpin pin 0 0.3
-
-.control
-dc vsel 0 16 1 vpin 0.3 1.0 0.1
-let itest = i(vpin)
-let icol = i(vmir)
-
-* sweep for the datasheet, MAC fastest; the loop below reuses the name pin
-let vtester = v(pin)
-set wr_singlescale
-set wr_vecnames
-wrdata testpin.dat icol itest vtester
-
-let worst = 0
-let drift = 0
-let pin = 0
-while pin < 8
-  let base = pin*17
-  let fs = icol[base+16] - icol[base]
-  let mac = 1
-  while mac < 17
-    let err = abs((itest[base+mac] - itest[base]) - (icol[base+mac] - icol[base]))/fs
-    if err > worst
-      let worst = err
-    end
-    let mac = mac + 1
-  end
-  let off = abs(itest[base] - itest[0])/fs
-  if off > drift
-    let drift = off
-  end
-  let pin = pin + 1
-end
-let error_pct_fs = 100*worst
-let zero_drift_pct_fs = 100*drift
-let fs_ua = 1e6*(icol[16] - icol[0])
-print error_pct_fs zero_drift_pct_fs fs_ua
-.endc
+.include benches/lib/testpin_sweep.spice
 .end
