@@ -13,8 +13,8 @@ from canvas import CUT, Canvas, new_layout, save
 
 # Bands from the bottom: substrate tap and vbias, follower row, the channel of
 # the middle band, small devices and cascodes, the din/dcv/dts channel, the
-# mirror row, its vdd and line tracks. Every wire below the capacitors is
-# metal 1 running up and down or metal 2 running across.
+# mirror row, its vdd and line tracks. Below the capacitors, li stays inside
+# the devices, metal 1 runs up and down and metal 2 runs across.
 YF = 2.00          # follower row
 YM = 23.00         # small devices and cascodes
 YT = 33.00         # mirror row
@@ -106,7 +106,6 @@ TRACKS = {
 }
 VSS_RAIL = (0.12, 0.69)
 TAP_ROW  = (0.20, 0.61)
-RIGHT    = 165.20
 
 # capacitors: vcasp on the left, mir on the right
 CAP_VCASP = (3.50, 11.30, 35.50, 43.30)
