@@ -16,11 +16,13 @@ Rocmac power-up bench: slow supply ramps and a brown-out, then MAC 16
 .include benches/lib/rocmac_column_supplies.spice
 .include cells/sar_ctrl_cosim.spice
 
-* t90 is when the supply last passes 90 %; the clock starts 1 us later
+* t90 is when the supply last passes 90 %. The clock starts 1 us later, and
+* not before the supply is back at vdd.
 .param tdown = 1u
 .param tup = {tdown + 1.1u}
 .param t90 = {dip ? tup + 0.1u*(0.9*vdd - vlow)/(vdd - vlow) : 0.9*ramp}
-.param tclock = {t90 + 1u}
+.param tfull = {dip ? tup + 0.2u : ramp}
+.param tclock = {max(t90 + 1u, tfull + 100n)}
 .param tact = {tclock + 450n}
 .param tstart = {tact + 200n}
 .param tend = {tstart + 800n}
@@ -64,20 +66,23 @@ rtcl  tclv  0 1meg
 vtend tendv 0 {tend*1e6}
 rtend tendv 0 1meg
 
+* The cosimulated controller runs one analysis only, so the transient is
+* the deck's one analysis.
 .option method=gear
+* The step is capped at a thousandth of the ramp, because ngspice would
+* otherwise cap it at the 2 ns print step through a whole ramp.
+.param tmax = {dip ? 2n : ramp/1000}
+.tran 2n {tend + 10n} 0 {tmax}
 
 .control
 save v(vdd) i(vsup_comparator) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(t90v) v(tclv) v(tendv)
-op
-let t90 = 1e-6*v(t90v)
-let tclock = 1e-6*v(tclv)
-let tend = 1e-6*v(tendv)
+run
+let t90 = 1e-6*v(t90v)[0]
+let tclock = 1e-6*v(tclv)[0]
+let tend = 1e-6*v(tendv)[0]
 set t90 = "$&t90"
 set tclock = "$&tclock"
 set tend = "$&tend"
-let tstop = tend + 10n
-set tstop = "$&tstop"
-tran 2n $tstop
 
 * Bias current settled just before the clock starts, and the time after
 * 90 % supply until it last leaves 90 % of that level. A core that never

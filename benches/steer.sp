@@ -3,8 +3,8 @@ Rocmac steering bench: a parked mirror selected at the start of a reset
 * steer.sp   Column select from park to conv, release and decisions
 * ============================================================================
 
-* The mirror is parked until sel rises 6 ns after the falling edge at 300 ns,
-* as the rising clkd that ends a column's conversion would change it. The
+* The mirror is parked until its select rises 6 ns after the falling edge at
+* 300 ns, as the rising clkd that ends a column's conversion would change it. The
 * trials at 400 and 500 ns then sit half a unit below and above MAC. Two
 * more parked columns of MAC units each are stood in for by a bench current
 * into park, so the park sink carries 3 (MAC + 1) units.
@@ -29,9 +29,9 @@ xcore wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_on wwl_
 + wbl wblb rbl mir amp amp vbias vref_clamp vdd 0 rocmac_core
 
 * mirror steered by sel, conversion current read by a 0 V source
-xmirror mir conv park test_out tm sel line line vbias vdd 0 out_mirror
-vselect sel_s 0 pwl(0 0 306n 0 306.2n {vdd})
-rselect sel_s sel 500
+xmirror mir conv park test_out tm select line line vbias vdd 0 out_mirror
+vselect select_s 0 pwl(0 0 306n 0 306.2n {vdd})
+rselect select_s select 500
 vtm   tm 0 0
 rtester test_out pin 1k
 vpin  pin 0 0.5
@@ -40,6 +40,11 @@ vconv conv node 0
 * park sink with two more parked columns
 xpark park vdd 0 park_sink
 iothers vdd park {2*(mac + 1)*1u}
+
+* The column converted before holds the node near balance until the swap,
+* as in the array. With the node left to the DAC alone it rails, and vbias
+* and the column current take longer than the reset to recover.
+iprevious vdd node pwl(0 {(mac + 1)*1u} 306n {(mac + 1)*1u} 306.2n 0)
 
 * DAC at word_a, then word_b from 406 ns, and the comparator
 .param a0 = {word_a - 2*floor(word_a/2)}

@@ -40,7 +40,7 @@ The table lists findings DR-1 to DR-11.
        below rbl plus the clamp cascode's VDSsat.
      - serious
      - The mirror's gate line is driven from mir by an lvt source follower
-       on eight replica units.
+       on 24 replica units (eight in the first cut).
      - headroom bench (schematic cells and clamp, with the 36/6 mirror),
        row cascode_margin: mir - rbl less the cascode's VDSsat 249 mV (sf)
        and 289 mV (ss), at least 150 mV. Met. convert at MAC 16 at ss and
@@ -171,7 +171,8 @@ nothing. Each case was run with the shortest bench that shows it.
        tm change ending exactly two periods before start: met.
    * - R2-3
      - A falling MAC step, the mirror's slow direction, was never run.
-     - Mirror loop designed at MAC 16, eight follower units.
+     - Mirror loop designed at MAC 16, eight follower units at first and
+       24 since the mirror was matched for full scale (R3-1).
      - first bench: after MAC 16 to MAC 0 the residue at the word-0 trial
        is 0.010 to 0.048 LSB with the 36/6 mirror and is counted in the
        first-transition error.
