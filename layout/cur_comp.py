@@ -49,6 +49,7 @@ class Row:
         self.c, self.face, self.kind, self.layer = c, face, kind, layer
         edge_gap = self.edge_gap = EDGE if layer == "met2" else 0.35
         self.drops = []
+        self.places = {}
         self.edge = edge
         self.height = height or max(d.w for d in devices if d.kind not in ("tap", "gap"))
         self.lvt = []
@@ -104,6 +105,7 @@ class Row:
         y = self.edge - device.w if self.face == "up" else self.edge
         pad = "top" if self.face == "up" else "bottom"
         mos = c.mos(d, y, device.w, device.l, pad=pad)
+        self.places[device.name] = mos
         stack_right = mos["right"] + STUB
         for column, stack, net in ((mos["left"], stack_left, device.left),
                                    (mos["right"], stack_right, device.right)):
@@ -298,8 +300,8 @@ PMOS = [
     D("xreset_p", "p", 4, 0.15, "in", "reset_b", "hold"),
     tap(),
     D("xdl_in_p", "p", 0.84, 0.15, "clk_b", "clk", "vdd"),
-    D("xdl_a_p", "p", 0.42, 0.15, "vdd", "clk_b", "slow_a"),
-    D("xdl_b_p", "p", 0.42, 0.15, "slow_b", "slow_a", "vdd"),
+    D("xdl_a_p", "p", 0.42, 0.15, "slow_a", "clk_b", "vdd"),
+    D("xdl_b_p", "p", 0.42, 0.15, "vdd", "slow_a", "slow_b"),
     D("xdl_c_p", "p", 0.42, 0.5, "vdd", "slow_b", "clk_late"),
     D("xdl_d_p", "p", 2, 0.15, "clkd", "clk_late", "vdd"),
     D("xrs_pa", "p", 0.84, 0.15, "vdd", "clk", "reset_m"),
@@ -311,8 +313,8 @@ PMOS = [
 LOGIC = [
     tap(),
     D("xdl_in_n", "n", 0.42, 0.15, "clk_b", "clk", "vss"),
-    D("xdl_a_n", "n", 0.42, 7.5, "vss", "clk_b", "slow_a"),
-    D("xdl_b_n", "n", 0.42, 7.5, "slow_b", "slow_a", "vss"),
+    D("xdl_a_n", "n", 0.42, 5.5, "vss", "clk_b", "slow_a"),
+    D("xdl_b_n", "n", 0.42, 5.5, "vss", "slow_a", "slow_b"),
     D("xdl_c_n", "n", 0.42, 0.5, "vss", "slow_b", "clk_late"),
     D("xdl_d_n", "n", 1, 0.15, "clkd", "clk_late", "vss"),
     D("xrs_na", "n", 0.42, 0.15, "vss", "clk", "reset"),
@@ -357,15 +359,18 @@ PREAMP = [
     tap(),
 ]
 
+# nets that cross between the logic and pmos channels inside the block
+BRIDGES = ["slow_a", "clk_late", "slow_b", "clkd", "clk_b"]
+
 # nets joined at a shared stack only
 LOCAL = {"pull", "vmid", "reset_m"}
 
 # channel tracks, top to bottom of each channel listed bottom up
 TOP_NETS = ["start", "vss", "vdd"]
-LOGIC_NETS = ["vss", "clkd", "clk_late", "slow_b", "slow_a", "clk_b", "clk", "reset", "reset_b",
-              "in", "hold", "vfollow", "vdd"]
-PMOS_NETS = ["vdd", "nbias", "pbias", "vfollow", "in", "reset_b", "hold", "clk_b", "clk",
-             "slow_a", "slow_b", "clk_late", "clkd", "reset"]
+LOGIC_NETS = ["vss", "slow_a", "in", "clkd", "clk_late", "hold", "slow_b", "vfollow", "clk_b",
+              "clk", "reset", "reset_b", "vdd"]
+PMOS_NETS = ["vdd", "slow_a", "nbias", "pbias", "vfollow", "slow_b", "in", "reset_b", "hold",
+             "clk_b", "clk", "clk_late", "clkd", "reset"]
 B_NETS = ["tail", "in", "outn", "outp", "vdd", "vss", "nbias", "hold", "degen",
           "start", "pbias", "vfollow", "vref"]
 
@@ -468,7 +473,7 @@ def draw():
     layout, top = new_layout("cur_comp")
     c = Canvas(layout, top)
     spine_nets = ["vss", "vdd", "start", "pbias", "nbias", "in", "hold", "vfollow", "reset_b",
-                  "reset", "clk", "clk_b", "slow_a", "slow_b", "clk_late", "clkd"]
+                  "reset", "clk"]
     spines = {net: 0.4 + SPINE_PITCH * k for k, net in enumerate(spine_nets)}
     x_rows = 0.4 + SPINE_PITCH * len(spine_nets) + 0.4
 
@@ -503,6 +508,29 @@ def draw():
         for net, x, y, layer in channel.all_drops:
             channel.drop(net, x, y, layer)
     capacitors(c, channel_b, x_rows + 1.0, 1.0, spines["vss"])
+
+    # The delay chain's nodes cross between the two channels over the long
+    # gates of xdl_a_n and xdl_b_n. Spines on the edge added enough to slow_a
+    # to double t_d.
+    taken = [d[1] for d in logic.drops + pmos.drops]
+    bridges = []
+    x = logic.places["xdl_a_n"]["left"]
+    for net in BRIDGES:
+        while any(abs(x - other) < 0.5 for other in taken) or \
+                any(abs(x - other) < (1.2 if "slow" in net + other_net else 0.5)
+                    for other_net, other in bridges):
+            x += 0.05
+        taken.append(x)
+        bridges.append((net, x))
+        low, high = channel_logic.y(net), channel_pmos.y(net)
+        c.box("met2", x - 0.1, low, x + 0.1, high)
+        for channel, y in ((channel_logic, low), (channel_pmos, high)):
+            c.via(x, y)
+            channel.points[net].append(x)
+        channel_logic.all_drops.append((net, x, high, "met2"))
+        channel_pmos.all_drops.append((net, x, low, "met2"))
+    assert x < logic.places["xdl_b_n"]["right"]
+
     for problem in check_drops(channels):
         print("drop clash:", problem)
 
