@@ -15,8 +15,8 @@ from canvas import CUT, Canvas, new_layout, save
 
 STUB = 0.45          # li stub from a contact column out to its via stack
 EDGE = 0.25          # slot edge to the outer via stack
+METAL3_EDGE = 0.35   # the same where drops run in metal 3, at its wider spacing
 TRACK = 0.50         # pitch of the metal 1 tracks in a channel
-PAD_RISE = 0.325     # gate contact centre beyond the diffusion
 STUB_IN = 0.21       # stub centre inside the diffusion edge
 TAP_W = 1.00
 RPM = (86, 20)
@@ -45,17 +45,13 @@ class Row:
     terminals carry the same net share one via stack.
     """
 
-    def __init__(self, c, x, edge, face, kind, devices, height=None, layer="met2"):
+    def __init__(self, c, x, edge, face, kind, devices, layer="met2"):
         self.c, self.face, self.kind, self.layer = c, face, kind, layer
-        edge_gap = self.edge_gap = EDGE if layer == "met2" else 0.35
-        self.drops = []
-        self.places = {}
+        edge_gap = self.edge_gap = EDGE if layer == "met2" else METAL3_EDGE
+        self.drops, self.places, self.taps, self.lvt = [], {}, [], []
         self.edge = edge
-        self.height = height or max(d.w for d in devices if d.kind not in ("tap", "gap"))
-        self.lvt = []
-        sign = -1 if face == "up" else 1
-        self.stub_y = edge + sign * STUB_IN
-        self.pad_y = edge - sign * PAD_RISE
+        self.height = max(d.w for d in devices if d.kind not in ("tap", "gap"))
+        self.stub_y = edge - STUB_IN if face == "up" else edge + STUB_IN
         last_net, last_x = None, None
         self.x0 = x
         for device in devices:
@@ -75,10 +71,12 @@ class Row:
             x = self.draw_device(device, stack_left) + edge_gap
             last_net, last_x = device.right, x - edge_gap
         self.x1 = x
+
+        # implants, the taps' own, low threshold
         bottom, top = self.span()
         own, other = KINDS[kind]
         start = self.x0
-        for x1, x2 in self.taps or []:
+        for x1, x2 in self.taps:
             if x1 > start:
                 c.box(own, start, bottom - 0.13, x1, top + 0.13)
             c.box(other, x1, bottom - 0.13, x2, top + 0.13)
@@ -88,16 +86,10 @@ class Row:
         for x1, x2 in self.lvt:
             c.box("lvtn", x1, bottom - 0.18, x2, top + 0.18)
 
-    taps = None
-
     def span(self):
         if self.face == "up":
             return self.edge - self.height, self.edge
         return self.edge, self.edge + self.height
-
-    def implant(self, layer, x1, x2):
-        bottom, top = self.span()
-        self.c.box(layer, x1, bottom - 0.13, x2, top + 0.13)
 
     def draw_device(self, device, stack_left):
         c = self.c
@@ -123,8 +115,6 @@ class Row:
         return stack_right
 
     def draw_tap(self, x):
-        if self.taps is None:
-            self.taps = []
         c = self.c
         bottom, top = self.span()
         x1, x2 = x + self.edge_gap + 0.295, x + self.edge_gap + 0.705
@@ -142,6 +132,7 @@ class Channel:
     def __init__(self, c, y0, nets):
         self.c, self.y0, self.nets = c, y0, nets
         self.points = {net: [] for net in nets}
+        self.all_drops = []
         self.shapes = None
 
     def y(self, net):
@@ -221,14 +212,11 @@ class Channel:
                     return False
         return True
 
-    def draw(self, x_left=None, x_right=None):
+    def draw(self):
         for net, xs in self.points.items():
-            if not xs:
-                continue
-            lo = min(xs + ([x_left] if x_left is not None else []))
-            hi = max(xs + ([x_right] if x_right is not None else []))
-            ty = self.y(net)
-            self.c.box("met1", lo - 0.16, ty - 0.145, hi + 0.16, ty + 0.145)
+            if xs:
+                ty = self.y(net)
+                self.c.box("met1", min(xs) - 0.16, ty - 0.145, max(xs) + 0.16, ty + 0.145)
 
 
 def check_drops(channels):
@@ -365,7 +353,7 @@ BRIDGES = ["slow_a", "clk_late", "slow_b", "clkd", "clk_b"]
 # nets joined at a shared stack only
 LOCAL = {"pull", "vmid", "reset_m"}
 
-# channel tracks, top to bottom of each channel listed bottom up
+# channel tracks, bottom up
 TOP_NETS = ["start", "vss", "vdd"]
 LOGIC_NETS = ["vss", "slow_a", "in", "clkd", "clk_late", "hold", "slow_b", "vfollow", "clk_b",
               "clk", "reset", "reset_b", "vdd"]
@@ -387,7 +375,7 @@ PORTS = {"in": "B", "outn": "B", "outp": "B", "clk": "L", "clkd": "L", "vdd": "L
 def resistors(c, x0, y_top):
     """Both loads interleaved, then the bias resistor, tops aligned at y_top.
 
-    Returns the drops of the five terminals.
+    Returns the drops of the terminals.
     """
     drops = []
     load_y = y_top - LOAD_LENGTH - 2 * HEAD
@@ -426,7 +414,7 @@ def resistors(c, x0, y_top):
     c.cell.shapes(c.cell.layout().layer(*RPM)).insert(db.DBox(x1, y1, x2, y2))
     c.box("psdm", x1, y1, x2, y2)
     c.box("npc", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-    return drops, x2
+    return drops
 
 
 def capacitors(c, channel, x_start, y0, spine_x):
@@ -465,10 +453,6 @@ def capacitors(c, channel, x_start, y0, spine_x):
     c.box("met2", spine_x - 0.15, y0, spine_x + 0.15, y0 + 5.0)
 
 
-def well(c, x1, x2, y1, y2):
-    c.box("nwell", x1, y1, x2, y2)
-
-
 def draw():
     layout, top = new_layout("cur_comp")
     c = Canvas(layout, top)
@@ -480,7 +464,7 @@ def draw():
     # bottom band: preamplifier row and resistors, facing channel B
     band_top = 25.0
     preamp = Row(c, x_rows, band_top, "up", "n", PREAMP)
-    res_drops, x_end = resistors(c, preamp.x1 + 1.5, band_top)
+    res_drops = resistors(c, preamp.x1 + 1.5, band_top)
     channel_b = Channel(c, band_top + 0.65, B_NETS)
     bias_edge = channel_b.top + 0.65
     bias = Row(c, x_rows, bias_edge, "down", "n", BIAS, layer="met3")
@@ -495,7 +479,7 @@ def draw():
     channel_top = Channel(c, pmos_edge + pmos.height + 0.3, TOP_NETS)
     startup_edge = channel_top.top + 0.65
     startup = Row(c, x_rows, startup_edge, "down", "p", STARTUP)
-    well(c, x_rows - 0.2, max(pmos.x1, startup.x1) + 0.2, pmos_edge - 0.6, startup_edge + 0.42 + 0.4)
+    c.box("nwell", x_rows - 0.2, pmos_edge - 0.6, max(pmos.x1, startup.x1) + 0.2, startup_edge + 0.42 + 0.4)
 
     # drops into the channels
     channel_b.all_drops = preamp.drops + res_drops + bias.drops
@@ -510,8 +494,8 @@ def draw():
     capacitors(c, channel_b, x_rows + 1.0, 1.0, spines["vss"])
 
     # The delay chain's nodes cross between the two channels over the long
-    # gates of xdl_a_n and xdl_b_n. Spines on the edge added enough to slow_a
-    # to double t_d.
+    # gates of xdl_a_n and xdl_b_n. Routed out to spines on the left edge, they
+    # carried enough wire to stretch t_d by two thirds.
     taken = [d[1] for d in logic.drops + pmos.drops]
     bridges = []
     x = logic.places["xdl_a_n"]["left"]
@@ -531,8 +515,9 @@ def draw():
         channel_pmos.all_drops.append((net, x, low, "met2"))
     assert x < logic.places["xdl_b_n"]["right"]
 
-    for problem in check_drops(channels):
-        print("drop clash:", problem)
+    clashes = check_drops(channels)
+    if clashes:
+        raise RuntimeError(f"metal 2 drops touch: {clashes}")
 
     # spines on the left edge, tracks out to them
     for net, sx in spines.items():
@@ -555,11 +540,11 @@ def draw():
         x = max(ch.points[net])
         ty = ch.y(net)
         c.label("met1", net, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
-    return layout, c
+    return layout
 
 
 def main():
-    save(draw()[0], "cur_comp")
+    save(draw(), "cur_comp")
 
 
 if __name__ == "__main__":
