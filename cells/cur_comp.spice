@@ -78,9 +78,9 @@ xdl_in_n   clk_b   clk     vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 * Two slow-falling stages delay both clock edges. Starved nfets vary less over
 * the corners than starved pfets would.
 xdl_a_p    slow_a  clk_b   vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ minimum
-xdl_a_n    slow_a  clk_b   vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=5.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ starved pull-down sets t_d
+xdl_a_n    slow_a  clk_b   vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=5.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ starved, sets t_d with the drawn wiring
 xdl_b_p    slow_b  slow_a  vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ minimum
-xdl_b_n    slow_b  slow_a  vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=5.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ starved pull-down sets t_d
+xdl_b_n    slow_b  slow_a  vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=5.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ starved, sets t_d with the drawn wiring
 xdl_c_p    clk_late slow_b vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ long, limits crossbar current
 xdl_c_n    clk_late slow_b vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ long, limits crossbar current
 xdl_d_p    clkd    clk_late vdd    vdd sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ drives the controller's clock
