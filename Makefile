@@ -5,7 +5,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIG := signoff/rocmac.toml
-BLOCK_CONFIGS  := signoff/rocmac_core.toml signoff/rocmac_dac.toml
+BLOCK_CONFIGS  := signoff/rocmac_core.toml signoff/rocmac_mirror.toml signoff/rocmac_dac.toml signoff/rocmac_compare.toml
 export TMPDIR := /tmp
 
 .PHONY: all views layout picture convert model sar flow crossings mismatch datasheet check test signoff deps clean

@@ -23,7 +23,7 @@ vnet net_units 0 pwl(0 -7.5
 
 .control
 * stepped trials
-save v(q) v(node) v(xcomp.hold) v(net_units)
+save v(q) v(node) v(hold) v(net_units)
 tran 0.2n 1.25u
 
 * Each decision is read 40 ns after the falling edge. The release is the
@@ -40,7 +40,7 @@ foreach period 1 2 3 4 5 6 7 8 9 10 11 12
   meas tran net_now find v(net_units) at=$&tdec
   meas tran q_now find v(q) at=$&tread
   meas tran node_now find v(node) at=$&trelease
-  meas tran hold_now find v(xcomp.hold) at=$&trelease
+  meas tran hold_now find v(hold) at=$&trelease
   if (net_now gt 0) ne (q_now gt $half)
     let wrong_decisions = wrong_decisions + 1
   end

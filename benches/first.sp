@@ -49,7 +49,7 @@ vconv conv node 0
 xdac d0 d1 d2 d3 d4 dout amp_dac amp_dac vbias vref_clamp vdd 0 ref_dac
 vdout node dout 0
 cnode_wire node 0 10f
-xcomp node clk clkd outp outn vdd 0 cur_comp
+xcomp node clk clkd outp outn hold vdd 0 cur_comp
 xlatch outp outn clk q qb vdd 0 sa_latch
 
 * Bench current at the node: the bisection sets it between strobes

@@ -60,7 +60,7 @@ vconv   conv node 0
 xdac    d0 d1 d2 d3 d4 dout amp_dac amp_dac vbias vref_clamp vdd 0 ref_dac
 vdout   node dout 0
 cnode_wire node 0 10f
-xcomp   node clk clkd outp outn vdd 0 cur_comp
+xcomp   node clk clkd outp outn hold vdd 0 cur_comp
 xlatch  outp outn clk q qb vdd 0 sa_latch
 
 * clock and DAC word, static
@@ -133,7 +133,7 @@ set check_plot = $curplot
 
 alter vclk dc = $vsup
 op
-let hold_v = v(xcomp.hold)
+let hold_v = v(hold)
 set hold_v = "$&hold_v"
 alter vhold dc = $hold_v
 op
@@ -163,7 +163,7 @@ foreach mac 0 16
   alter vclk dc = $vsup
   alter ghold gain = 1
   op
-  let hold_v = v(xcomp.hold)
+  let hold_v = v(hold)
   set hold_v = "$&hold_v"
   alter vhold dc = $hold_v
   op
@@ -207,7 +207,7 @@ foreach mac 0 16
   * The node samples hold at release and the preamplifier compares it with
   * hold T later, so hold's noise is weighted by |1 - H(f)/H(0) exp(j 2 pi f T)|^2,
   * H being the preamplifier's response. Above 1/T the weight is its mean.
-  noise v(xcomp.hold) iin $grid
+  noise v(hold) iin $grid
   setplot previous
   let hold_density2 = onoise_spectrum^2
   let var = integ(hold_density2*{$ac_plot}.cds)
@@ -226,7 +226,7 @@ foreach mac 0 16
   alter vclk dc = 0
   alter ghold gain = 0
   op
-  noise v(node, xcomp.hold) iin $grid
+  noise v(node, hold) iin $grid
   setplot previous
   let var = integ(onoise_spectrum^2)
   let sampling_v = sqrt(var[length(var) - 1])

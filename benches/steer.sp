@@ -69,7 +69,7 @@ rd3 d3_s d3 500
 rd4 d4_s d4 500
 xdac d0 d1 d2 d3 d4 node amp_dac amp_dac vbias vref_clamp vdd 0 ref_dac
 cnode_wire node 0 10f
-xcomp node clk clkd outp outn vdd 0 cur_comp
+xcomp node clk clkd outp outn hold vdd 0 cur_comp
 xlatch outp outn clk q qb vdd 0 sa_latch
 vclk clk_s 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 rclk clk_s clk 500
@@ -116,12 +116,12 @@ set iunit = "$&iunit"
 * the steer and the two trials after it
 alter vsel dc = $macval
 alter @vselect[pwl] = [ 0 0 306n 0 306.2n $vsup ]
-save v(node) v(xcomp.hold) v(q) i(vconv)
+save v(node) v(hold) v(q) i(vconv)
 tran 0.2n 560n
 meas tran node_a find v(node) at=350n
-meas tran hold_a find v(xcomp.hold) at=350n
+meas tran hold_a find v(hold) at=350n
 meas tran node_b find v(node) at=450n
-meas tran hold_b find v(xcomp.hold) at=450n
+meas tran hold_b find v(hold) at=450n
 meas tran q_a find v(q) at=440n
 meas tran q_b find v(q) at=540n
 meas tran iconv_trial avg i(vconv) from=355n to=395n

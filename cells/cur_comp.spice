@@ -2,7 +2,7 @@
 * cur_comp.spice   Current comparator with class-AB reset level
 * ============================================================================
 
-.subckt cur_comp in clk clkd outp outn vdd vss
+.subckt cur_comp in clk clkd outp outn hold vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias core

@@ -355,11 +355,13 @@ LOCAL = {"pull", "vmid", "reset_m"}
 
 # channel tracks, bottom up
 TOP_NETS = ["start", "vss", "vdd"]
-LOGIC_NETS = ["vss", "slow_a", "in", "clkd", "clk_late", "hold", "slow_b", "vfollow", "clk_b",
+# The node (in) has only quiet neighbours, vss, vdd and the held level,
+# because a clock track beside it couples each edge into its 210 fF.
+LOGIC_NETS = ["vss", "in", "hold", "slow_a", "clkd", "clk_late", "slow_b", "vfollow", "clk_b",
               "clk", "reset", "reset_b", "vdd"]
-PMOS_NETS = ["vdd", "slow_a", "nbias", "pbias", "vfollow", "slow_b", "in", "reset_b", "hold",
+PMOS_NETS = ["vdd", "in", "hold", "slow_a", "nbias", "pbias", "vfollow", "slow_b", "reset_b",
              "clk_b", "clk", "clk_late", "clkd", "reset"]
-B_NETS = ["tail", "in", "outn", "outp", "vdd", "vss", "nbias", "hold", "degen",
+B_NETS = ["tail", "outn", "outp", "vss", "in", "hold", "vdd", "nbias", "degen",
           "start", "pbias", "vfollow", "vref"]
 
 
@@ -369,7 +371,7 @@ LOAD_LENGTH = 19.0   # ten of them make the 190 um loads
 BIAS_SEGMENTS = 10
 BIAS_LENGTH = 17.0   # ten of them make the 170 um bias resistor
 CAPS = [("in", 7.0), ("outn", 5.0), ("outp", 5.0), ("vfollow", 7.0)]
-PORTS = {"in": "B", "outn": "B", "outp": "B", "clk": "L", "clkd": "L", "vdd": "L", "vss": "L"}
+PORTS = {"in": "B", "outn": "B", "outp": "B", "hold": "B", "clk": "L", "clkd": "L", "vdd": "L", "vss": "L"}
 
 
 def resistors(c, x0, y_top):

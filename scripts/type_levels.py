@@ -48,7 +48,7 @@ def column(supply=lambda block: "vdd", name="rocmac_column", title="Rocmac colum
               f"xpark park {supply('mirror')} vss park_sink", "",
               "* reference DAC, loop break joined",
               f"xdac dac0 dac1 dac2 dac3 dac4 node amp_dac amp_dac vbias vref_clamp {supply('dac')} vss ref_dac", "",
-              "* comparator and latch", f"xcomp node clk clkd outp outn {supply('comparator')} vss cur_comp",
+              "* comparator and latch", f"xcomp node clk clkd outp outn hold {supply('comparator')} vss cur_comp",
               f"xlatch outp outn clk cmp cmpb {supply('latch')} vss sa_latch", "",
               "* controller, clocked by clkd",
               "xsar clkd rst_n start cmp dac4 dac3 dac2 dac1 dac0 code4 code3 code2 code1 code0 done "

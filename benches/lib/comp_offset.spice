@@ -5,7 +5,7 @@
 * A copy of the comparator and latch whose node is fed by a bench current
 * and loaded by the two output drains (estimated 40 fF). The flip current is
 * found by bisection over single strobes and written to offset.dat.
-xcomp onode oclk oclkd outp outn vdd 0 cur_comp
+xcomp onode oclk oclkd outp outn ohold vdd 0 cur_comp
 xlatch outp outn oclk q qb vdd 0 sa_latch
 cdrains onode 0 40f
 iinj 0 onode 0

@@ -18,7 +18,7 @@ xunit unit_drain vbias vdd 0 rocmac_bias_replica
 vunit unit_drain 0 0.47
 
 * comparator and latch
-xcomp node clk clkd outp outn vdd 0 cur_comp
+xcomp node clk clkd outp outn hold vdd 0 cur_comp
 xlatch outp outn clk q qb vdd 0 sa_latch
 
 * 10 MHz clock through 500 ohm with 200 ps edges

@@ -51,7 +51,7 @@ xcol vdd 0 clk rst_n start
 xloads test_out code4 code3 code2 code1 code0 done 0 rocmac_loads
 
 .control
-save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vbias) v(xcol.node) v(xcol.xcomp.hold) v(vdd) v(macv) v(tstartv)
+save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vbias) v(xcol.node) v(xcol.hold) v(vdd) v(macv) v(tstartv)
 + v(xcol.dac4) v(xcol.dac3) v(xcol.dac2) v(xcol.dac1) v(xcol.dac0)
 tran 1n 1.32u
 meas tran tdone when v(done)=0.9 rise=1
@@ -104,7 +104,7 @@ while trial < 5
   let trel = 750n + trial*100n
   meas tran vb_dec find v(vbias) at=$&tdec
   meas tran node_rel find v(xcol.node) at=$&trel
-  meas tran hold_rel find v(xcol.xcomp.hold) at=$&trel
+  meas tran hold_rel find v(xcol.hold) at=$&trel
   if 1e3*abs(vb_dec - vb_idle) > vbias_dip_mv
     let vbias_dip_mv = 1e3*abs(vb_dec - vb_idle)
   end
