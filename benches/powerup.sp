@@ -84,17 +84,14 @@ set t90 = "$&t90"
 set tclock = "$&tclock"
 set tend = "$&tend"
 
-* Bias current settled just before the clock starts, and the time after
-* 90 % supply until it last leaves 90 % of that level. A core that never
-* starts leaves no current and no right code.
+* Bias current settled just before the clock starts, and the first time
+* after 90 % supply at which it is within 10 % of that level. A core that
+* never starts leaves no current and no right code.
 let tsettled = $tclock - 10n
 meas tran icomp_final find i(vsup_comparator) at=$&tsettled
 let icomp = i(vsup_comparator)/icomp_final
-let low = (icomp lt 0.9)*(time lt tsettled)
-let bias_us = 1e6*(vecmax(time*low) - $t90)
-if bias_us < 0
-  let bias_us = 0
-end
+let ready = (icomp ge 0.9)*(icomp le 1.1)*(time ge $t90)
+let bias_us = 1e6*(vecmin(time*ready + 1*(1 - ready)) - $t90)
 let icomp_ua = 1e6*abs(icomp_final)
 
 meas tran vsupply find v(vdd) at=$tend

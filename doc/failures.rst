@@ -279,3 +279,85 @@ Model and planted faults
     nothing and the fault counted as not caught, although INL rose to 0.88
     LSB. It is now aimed at row inl, which it fails at every corner (0.86 to
     0.89 LSB against 0.5 LSB).
+
+Column select and test mode
+---------------------------
+
+41. **Select swap kicks vcasp.** Switching a cascode gate from vdd to vcasp
+    dumps its gate charge onto the cascode bias. With vcasp held only by its
+    1/8 diode the swap lifted it by 350 mV, the input device left
+    saturation and the output current swung from -50 % to +20 % for 100 ns
+    (design run, mirror alone, 17 units, sf, tt and ff). A 32 x 32 um MIM
+    capacitor on vcasp holds the kick near 27 mV.
+
+42. **Ringing read as error.** Point readings of the current through a 0 V
+    source at the conversion output rang from step to step under the
+    trapezoidal rule and suggested a 2 % error 50 ns after a swap, while
+    the output device's own current was within 0.3 % by 30 ns. The
+    steering bench integrates with gear and averages over the trial.
+
+43. **Railed node before a swap.** A first steering bench left the node to
+    the DAC alone while the mirror was parked, so it railed low for the
+    whole trial. The DAC's unit drains collapsed, vbias dipped 7 mV and
+    overshot 10 mV at the reset, and the column current itself was 2 to 4
+    units off in the first trial after the swap, which turned one decision
+    at MAC 16 at tt, ff and sf. A separate bias for the input cascode and a
+    45 x 45 um vcasp capacitor did not help (about 1.0 LSB either way),
+    which located the cause outside the mirror. In the array the column
+    converted before holds the node within about a unit until the swap,
+    and the bench now models it with a current that hands over at the
+    swap. The railed case remains harder than any conversion sequence.
+
+44. **Two nets named sel.** The steering bench first named the mirror's
+    select sel, the node that the rows' sweep source drives, so the select
+    sat at the MAC value in volts. It is now named select.
+
+45. **Test-mode pass device (R4-4).** xsen, a pfet, passes vcasn to the sink
+    cascode's gate with a VSG of only about vcasn. Without the added lvt
+    nfet the test current still settled within 0.5 %FS in 0.38 us at sf,
+    MAC 0 (design run of tm_entry with xsenn removed), against 0.12 us with
+    it, so the slow charge feared in the review did not appear at the
+    locked corners. The lvt pass stays, so that the gate is driven at every
+    corner.
+
+Drawn blocks
+------------
+
+46. **Delay chain stretched by wiring.** The comparator's delay nodes first
+    ran to spines at the cell's edge beside each other, which added 10 to
+    16 fF a node and stretched t_d from 5.6 to 11.2 ns at tt and 12.9 ns at
+    ss, past its 3 to 10 ns. The nodes now cross between the channels over
+    the long gates, and the starved pull-downs are 5.5 um long instead of
+    7.5 um. Extracted t_d is 4.8 to 8.6 ns over the corners.
+
+47. **Clock tracks beside the node.** In the first drawn comparator the node
+    (in) ran beside reset_b and clkd, with 2.05 and 1.12 fF of coupling.
+    reset_b's edge at the release lifted the node by about 25 mV, and the
+    comparator's systematic offset went from +0.007 to -0.134 LSB in the
+    first bench at tt. The node's tracks now lie between vss, vdd and the
+    held level, and the offset is -0.014 to -0.032 LSB over tt, ss and ff.
+
+48. **Tap implants and latch-up distance.** The comparator's taps first took
+    their row's implant, which left substrate and well untied, and the
+    mirror's wells were tapped only at the ends of 98 um rows, which Magic
+    reports as more than 15 um from a tap. Taps take the opposite implant,
+    and tap rows run through the mirror.
+
+49. **Drops in a shared channel.** The comparator's metal 2 drops from two
+    rows landed on each other's vias in one channel. Each row has its own
+    channel, and the bias row lands through metal 3.
+
+50. **Capacitor islands.** Metal 3 jogs to the comparator's capacitor
+    islands made same-net notches under 0.3 um, and one island that had
+    drifted shorted vfollow to outn through its metal 4 strap. Jogs match
+    the pad height, and each island stays over its own capacitor.
+
+51. **Dense contacts.** An mcon on every licon of the DAC's inverter tap rows
+    broke the 0.19 um mcon spacing. Every other licon has one.
+
+52. **DAC drain loop after extraction.** The extracted DAC's regulated drain
+    has 9 deg less margin than its schematic (69.7 against 78.5 deg at ff,
+    word 0), because the sum node reaches 34 switch drains across the
+    common-centroid array with about 58 fF of wiring. Carrying sum on metal
+    3 did not lower it, but it cut sum's coupling to the switch gates from
+    18 to 7 fF, so it stays. The margin is 14.7 deg inside the limit.
