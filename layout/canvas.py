@@ -75,6 +75,11 @@ class Canvas:
         self.box("met1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
         self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
+    def via2(self, x, y):
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("met2", x - 0.185, y - 0.145, x + 0.185, y + 0.145)
+        self.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
     def stack(self, x, y):
         self.mcon(x, y)
         self.via(x, y)
@@ -159,6 +164,32 @@ class Canvas:
         lo, hi = centres[0] - CUT / 2 - 0.08, centres[-1] + CUT / 2 + 0.08
         self.li_v(cx, lo, hi)
         return cx, lo, hi
+
+    def tap_row(self, x1, x2, y1, y2, mcons=True):
+        """Horizontal tap with li, and mcons on every other licon unless a strap crosses it"""
+        self.box("tap", x1, y1, x2, y2)
+        cy = (y1 + y2) / 2
+        centres = self.cuts(x1, x2)
+        for cx in centres:
+            self.box("licon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+        if mcons:
+            for cx in centres[::2]:
+                self.box("mcon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+        self.li_h(centres[0] - CUT / 2 - 0.08, centres[-1] + CUT / 2 + 0.08, cy)
+        return cy
+
+    def plate_island(self, x, plate_top):
+        """A MIM's top plate up on metal 4 to a metal 3 island; returns the island's foot.
+
+        Magic asks 1.34 um between a MIM capacitor and unrelated metal 3, so
+        the island stands 1.3 um above the bottom plate's edge.
+        """
+        iy = plate_top + 0.14 + 1.3
+        self.box("met4", x - 0.6, plate_top, x + 0.6, iy + 0.6)
+        self.box("met3", x - 0.6, iy, x + 0.6, iy + 0.6)
+        self.box("via3", x - 0.1, iy + 0.2, x + 0.1, iy + 0.4)
+        self.box("via2", x - 0.1, iy + 0.2, x + 0.1, iy + 0.4)
+        return iy
 
     def mim(self, x1, y1, x2, y2):
         """MIM capacitor: capm over a metal 3 bottom plate, metal 4 top plate on via3"""

@@ -195,24 +195,11 @@ def unit(c, wires, ux, dummy):
     c.box("met1", switch["right"] - 0.13, VSS_RAIL[0], switch["right"] + 0.13, top + 0.145)
 
 
-def tap_row(c, x1, x2, y1, y2, mcons=True):
-    """Horizontal tap; mcons under a metal 1 rail, or none where straps cross it"""
-    c.box("tap", x1, y1, x2, y2)
-    cy = (y1 + y2) / 2
-    centres = c.cuts(x1, x2)
-    for cx in centres:
-        c.box("licon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
-    if mcons:
-        for cx in centres[::2]:
-            c.box("mcon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
-    c.li_h(centres[0] - CUT / 2 - 0.08, centres[-1] + CUT / 2 + 0.08, cy)
-
-
 def follower_row(c, wires):
     right = UNIT_X0 + (UNITS - 1) * UNIT_PITCH + 5.58
     c.box("psdm", 0.10, 0.075, right + 0.2, 0.735)
     c.box("nsdm", UNIT_X0 - 0.4, YF - 0.60, right + 0.4, YF + 6.10)
-    tap_row(c, 0.20, right, *TAP_ROW)
+    c.tap_row(0.20, right, *TAP_ROW)
     c.box("met1", RISERS["vss"] - 0.13, VSS_RAIL[0], right, VSS_RAIL[1])
     c.label("met1", "vss", 0.30, VSS_RAIL[0], 0.70, VSS_RAIL[1])
     for n in range(UNITS):
@@ -243,7 +230,7 @@ def small_fets(c, wires):
     # substrate tap, a column on the left and a row over the top
     c.box("psdm", PTAP_X[0] - 0.2, YM - 0.40, PTAP_X[1] + 0.19, YM + 10.20)
     c.box("psdm", PTAP_X[0] - 0.2, YM + 10.20, right + 0.40, YM + 11.05)
-    tap_row(c, PTAP_X[0], right, YM + 10.45, YM + 10.86, mcons=False)
+    c.tap_row(PTAP_X[0], right, YM + 10.45, YM + 10.86, mcons=False)
     tx, lo, hi = c.tap(PTAP_X[0], PTAP_X[1], YM, YM + 10.20)
     c.box("tap", PTAP_X[0], YM + 10.0, PTAP_X[1], YM + 10.6)
     c.strap(tx, lo, hi, vias=False)
@@ -318,18 +305,12 @@ def well(c, wires):
     x1, x2 = NTAP_X[0][0], NTAP_X[1][1]
     for y in WELL_ROWS:
         c.box("nsdm", x1 - 0.2, y - 0.33, x2 + 0.2, y + 0.345)
-        tap_row(c, x1, x2, y - 0.205, y + 0.205, mcons=False)
+        c.tap_row(x1, x2, y - 0.205, y + 0.205, mcons=False)
 
 
 # ----------------------------------------------------------------------------
 # capacitors over the devices, metal 3 and 4
 # ----------------------------------------------------------------------------
-
-def via2(c, x, y):
-    c.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    c.box("met2", x - 0.185, y - 0.145, x + 0.185, y + 0.145)
-    c.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
 
 def island(c, wires, net, x_plate, x_island):
     """Top plate out on metal 4 to a metal 3 island on the net's track.
@@ -341,7 +322,7 @@ def island(c, wires, net, x_plate, x_island):
     c.box("met4", min(x_plate, x_island) - 0.3, y - 0.3, max(x_plate, x_island) + 0.3, y + 0.3)
     c.box("met3", x_island - 0.3, y - 0.3, x_island + 0.3, y + 0.3)
     c.box("via3", x_island - 0.1, y - 0.1, x_island + 0.1, y + 0.1)
-    via2(c, x_island, y)
+    c.via2(x_island, y)
     wires.points.setdefault(("middle", net), []).append(x_island)
 
 
@@ -355,7 +336,7 @@ def capacitors(c, wires):
     c.box("met3", gap[0], vss_y - 0.4, gap[1], CAP_MIR[3] + 0.14)
     gx = (gap[0] + gap[1]) / 2
     for x in (gx - 0.45, gx + 0.45):
-        via2(c, x, vss_y)
+        c.via2(x, vss_y)
     wires.points.setdefault(("middle", "vss"), []).append(gx)
 
     island(c, wires, "vcasp", CAP_VCASP[0], CAP_VCASP[0] - 0.14 - 1.3 - 0.3)

@@ -78,16 +78,10 @@ def collector_x(net):
 # contacts between the upper metals
 # ----------------------------------------------------------------------------
 
-def via2(c, x, y):
-    c.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    c.box("met2", x - 0.185, y - 0.145, x + 0.185, y + 0.145)
-    c.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
-
 def lift(c, x, y):
     """Metal 1 up to metal 3"""
     c.via(x, y)
-    via2(c, x, y)
+    c.via2(x, y)
 
 
 def line3(c, x1, x2, y):
@@ -313,13 +307,8 @@ def mim(c, amp_x):
         c.box("via2", sum(VSS_BUS_X) / 2 - 0.1, y, sum(VSS_BUS_X) / 2 + 0.1, y + 0.2)
         y += 0.6
 
-    # Top plate out through a metal 3 island 1.3 um above the bottom plate,
-    # as in the core: Magic asks 1.34 um between the capacitor and other metal 3.
-    iy = y2 + 0.14 + 1.3
-    c.box("met4", amp_x - 0.6, y2, amp_x + 0.6, iy + 0.6)
-    c.box("met3", amp_x - 0.6, iy, amp_x + 0.6, iy + 0.6)
-    c.box("via3", amp_x - 0.1, iy + 0.2, amp_x + 0.1, iy + 0.4)
-    c.box("via2", amp_x - 0.1, iy + 0.2, amp_x + 0.1, iy + 0.4)
+    # top plate to amp
+    iy = c.plate_island(amp_x, y2)
     c.box("met2", amp_x - 0.185, iy + 0.155, amp_x + 0.185, iy + 0.445)
     c.via(amp_x, iy + 0.3)
     return iy + 0.3
@@ -328,19 +317,6 @@ def mim(c, amp_x):
 # ----------------------------------------------------------------------------
 # input inverters, two a bit
 # ----------------------------------------------------------------------------
-
-def tap_row(c, x1, x2, y1, y2):
-    """Contacted horizontal tap with a metal 1 rail; the implant is the caller's"""
-    c.box("tap", x1, y1, x2, y2)
-    cy = (y1 + y2) / 2
-    centres = c.cuts(x1, x2)
-    for cx in centres:
-        c.box("licon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
-    for cx in centres[::2]:
-        c.box("mcon", cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
-    c.li_h(centres[0] - CUT / 2 - 0.08, centres[-1] + CUT / 2 + 0.08, cy)
-    return cy
-
 
 def inverter(c, x, y):
     """nfet at y, pfet above it, one gate; drain on the left, input pad on the right"""
@@ -366,8 +342,8 @@ def buffer(c, bit):
     c.box("psdm", x + 0.20, y + 0.86, x + 3.40, y + 1.88)
     c.box("nsdm", x + 0.20, y + 1.88, x + 3.40, y + 2.65)
     c.box("nwell", x + 0.20, y + 1.00, x + 3.40, y + 2.65)
-    vss_y = tap_row(c, x + 0.40, x + 3.20, y - 0.71, y - 0.30)
-    vdd_y = tap_row(c, x + 0.40, x + 3.20, y + 2.05, y + 2.46)
+    vss_y = c.tap_row(x + 0.40, x + 3.20, y - 0.71, y - 0.30)
+    vdd_y = c.tap_row(x + 0.40, x + 3.20, y + 2.05, y + 2.46)
 
     # rails out to the buses
     c.box("met1", x + 0.40, vss_y - 0.145, VSS_BUS_X[1], vss_y + 0.145)

@@ -251,14 +251,8 @@ def mim(c, amp_x):
         c.box("via2", 0.55, y, 0.75, y + 0.2)
         y += 0.6
 
-    # The top plate reaches amp through a metal 3 island 1.3 um from the
-    # bottom plate, which keeps it 1.44 um from the capacitor. Magic asks
-    # for 1.34 um between a MIM capacitor and unrelated metal 3.
-    iy = y2 + 0.14 + 1.3
-    c.box("met4", amp_x - 0.6, y2, amp_x + 0.6, iy + 0.6)
-    c.box("met3", amp_x - 0.6, iy, amp_x + 0.6, iy + 0.6)
-    c.box("via3", amp_x - 0.1, iy + 0.2, amp_x + 0.1, iy + 0.4)
-    c.box("via2", amp_x - 0.1, iy + 0.2, amp_x + 0.1, iy + 0.4)
+    # top plate to amp
+    iy = c.plate_island(amp_x, y2)
     c.box("met2", amp_x - 0.16, iy, amp_x + 0.16, iy + 0.6)
 
 
