@@ -104,7 +104,7 @@ stop when time = 1108n
 stop when time = 1308n
 stop when time = 1508n
 stop when time = 1708n
-tran 0.5n 1.72u
+tran 2n 1.72u
 repeat 8
   let last = length(v(q)) - 1
   let qnow = v(q)[last]

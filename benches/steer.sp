@@ -117,7 +117,7 @@ set iunit = "$&iunit"
 alter vsel dc = $macval
 alter @vselect[pwl] = [ 0 0 306n 0 306.2n $vsup ]
 save v(node) v(hold) v(q) i(vconv)
-tran 0.2n 560n
+tran 1n 560n
 meas tran node_a find v(node) at=350n
 meas tran hold_a find v(hold) at=350n
 meas tran node_b find v(node) at=450n

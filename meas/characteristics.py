@@ -173,7 +173,7 @@ def typical(entries, limit_sense):
 # Benches whose figures come from the model or the logic, not from a netlist
 # of the column; their rows name that source whatever values.csv says.
 BENCH_SOURCES = {
-    "model": "model, parameters from block runs with the extracted core",
+    "model": "model, parameters from block runs on the extracted layout",
     "sar_sim": "controller RTL in Icarus",
     "sar_flow": "controller routed by the OpenROAD flow",
 }
@@ -183,28 +183,32 @@ def bench_of(row):
     return row["figure"].split(".")[0]
 
 
-def source(netlists, extracted):
+def source(netlists, runs):
     """What a row was simulated on.
 
-    netlists holds values.csv's netlist column of the row, extracted whether
-    each run of its bench took the core from its extracted layout.
+    netlists holds values.csv's netlist column of the row, runs the cells of
+    each run of its bench as {cell: extracted}.
     """
     netlists = set(netlists)
-    extracted = set(extracted)
     if len(netlists) != 1:
         raise MeasureError(f"netlists {sorted(netlists)}: one was expected")
     netlist = netlists.pop()
-    if netlist == "layout":
-        return "extracted core"
     if netlist == "model":
         return "model"
-    if netlist != "schematic":
+    if netlist not in ("layout", "schematic"):
         raise MeasureError(f"netlist {netlist!r} is not known")
-    if extracted == {True}:
-        return "extracted core, other blocks schematic"
-    if extracted == {False}:
+    runs = [dict(run) for run in runs]
+    if not runs or any(run != runs[0] for run in runs):
+        raise MeasureError("the runs of the bench do not take the same cells from their layouts")
+    drawn = sorted(cell for cell, extracted in runs[0].items() if extracted)
+    schematic = sorted(cell for cell, extracted in runs[0].items() if not extracted)
+    if netlist == "layout" and schematic:
+        raise MeasureError(f"signoff says layout, but {', '.join(schematic)} came from schematics")
+    if not drawn:
         return "schematic"
-    raise MeasureError("some runs of the bench have the extracted core and some do not")
+    if not schematic:
+        return "extracted layout"
+    return f"extracted layout, {', '.join(schematic)} schematic"
 
 
 def result(status, stretch, reason=None):
@@ -268,7 +272,7 @@ def limit(row):
 # table
 # ----------------------------------------------------------------------------
 
-def line(row, corners, entries, status, extracted, reason):
+def line(row, corners, entries, status, runs, reason):
     limit_sense = sense(row)
     stretch = bool(row.get("stretch"))
     if entries:
@@ -276,7 +280,7 @@ def line(row, corners, entries, status, extracted, reason):
             raise MeasureError(f"{row['name']}: figures in values.csv, but signoff says {status!r}")
         least, greatest = spread(entry.value for entry in entries)
         typical_value = typical(entries, limit_sense)
-        where_from = BENCH_SOURCES.get(bench_of(row)) or source((entry.netlist for entry in entries), extracted)
+        where_from = BENCH_SOURCES.get(bench_of(row)) or source((entry.netlist for entry in entries), runs)
     else:
         if not status.startswith("not measured"):
             raise MeasureError(f"{row['name']}: no figure in values.csv, but signoff says {status!r}")

@@ -80,10 +80,28 @@ def sample_values(bench_folder, corner, name):
     return [figure(folder / "run.log", name) for _, folder in runs(bench_folder, corner, "sample")]
 
 
-def extracted_core(folder):
-    """Whether the run in folder simulated the core from its extracted layout."""
+CELL_NOTE = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
+
+
+def cells_of_run(folder):
+    """{cell: whether it came from its extracted layout} of the run in folder.
+
+    signoff notes each cell of a run's cells.spice on the line before its
+    .subckt, with ", extracted by Magic" after a drawn one.
+    """
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise MeasureError(f"{cells}: no such file")
-    with cells.open(errors="replace") as lines:
-        return any(line.startswith("* rocmac_core, extracted") for line in lines)
+    found = {}
+    previous = None
+    for line in cells.read_text(errors="replace").splitlines():
+        if line.lower().startswith(".subckt"):
+            words = line.split()
+            match = CELL_NOTE.match(previous or "")
+            if len(words) < 2 or not match or match[1] != words[1]:
+                raise MeasureError(f"{cells}: {words[1] if len(words) > 1 else 'a subcircuit'} has no note")
+            found[words[1]] = bool(match[2])
+        previous = line
+    if not found:
+        raise MeasureError(f"{cells}: no subcircuit")
+    return found

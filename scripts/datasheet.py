@@ -100,19 +100,19 @@ class Run:
             raise MeasureError(f"{self.spec / bench}: no runs")
         return folders
 
-    def extracted(self, row):
-        """Whether each run of the row's bench had the extracted core."""
+    def cells(self, row):
+        """The cells of each run of the row's bench, as {cell: extracted}."""
         bench = table.bench_of(row)
         if bench in table.BENCH_SOURCES:
             return []
-        return [runlog.extracted_core(folder) for folder in self.bench_folders(bench)]
+        return [runlog.cells_of_run(folder) for folder in self.bench_folders(bench)]
 
     def source(self, row_name):
         row = next(row for row in self.rows if row["name"] == row_name)
         entries = self.values.get(row_name)
         if not entries:
             raise MeasureError(f"{row_name}: no figure in {self.spec / 'values.csv'}")
-        return table.source((entry.netlist for entry in entries), self.extracted(row))
+        return table.source((entry.netlist for entry in entries), self.cells(row))
 
 
 # ----------------------------------------------------------------------------
@@ -172,7 +172,7 @@ def plot_model(run):
     printed = model.read_model_log(folder / "model.log")
     transistor = inl.inl_by_code(*inl.read_run(folder))
     modelled = model.inl_curve(printed["node"], printed["dac"], printed["offset"])
-    source = "model against the extracted core, other blocks schematic"
+    source = "model against the extracted layout, rwl_driver schematic"
     curves = [("transistors", transistor, "o-"), ("model", modelled, "s--")]
     plot_inl_curves("INL of the model and of the transistors at tt", source, curves, "model.png")
     return source
@@ -202,11 +202,24 @@ def plot_unit(run):
     return source, len(values)
 
 
-def draw_core():
+# drawn blocks, each rendered from the GDS that its script in layout/ draws
+DRAWN = [
+    ("rocmac_core", "core", "the 16 cells, the dummies and the clamp"),
+    ("out_mirror", "mirror", "the output mirror with its column select"),
+    ("park_sink", "park_sink", "the park sink"),
+    ("ref_dac", "dac", "the reference DAC"),
+    ("cur_comp", "comparator", "the current comparator"),
+    ("sa_latch", "latch", "the StrongARM latch"),
+]
+
+
+def draw_blocks():
     python = os.environ.get("PYTHON_EXE")
     if not python:
-        raise MeasureError("PYTHON_EXE is not set, so the core cannot be drawn")
-    subprocess.run([python, str(ROOT / "layout" / "picture.py"), "rocmac_core", str(OUT / "core.png")], check=True)
+        raise MeasureError("PYTHON_EXE is not set, so the drawn blocks cannot be rendered")
+    for cell, png, _ in DRAWN:
+        subprocess.run([python, str(ROOT / "layout" / "picture.py"), cell, str(OUT / f"{png}.png"), "--size", "1200"],
+                       check=True)
 
 
 # ----------------------------------------------------------------------------
@@ -220,9 +233,9 @@ def characteristic_lines(run, pending):
         if status is None:
             raise MeasureError(f"{row['name']}: no line in {run.spec / 'table.md'}")
         entries = run.values.get(row["name"], [])
-        extracted = run.extracted(row) if entries else []
+        runs = run.cells(row) if entries else []
         reason = table.pending_reason(pending, run.name, row["name"], row["figure"].split(".")[0])
-        lines.append(table.line(row, run.corners, entries, status, extracted, reason))
+        lines.append(table.line(row, run.corners, entries, status, runs, reason))
     return lines
 
 
@@ -298,8 +311,8 @@ def write_figures(run, name, sources, samples):
                         f"from the testpin bench, {name} ({sources['testpin']})."),
         ("unit.png", f"Unit current of {samples} fixed-seed mismatch samples at tt from the unit bench, {name} "
                      f"({sources['unit']})."),
-        ("core.png", "The drawn core, rendered from the GDS that layout/rocmac_core.py draws (drawn layout)."),
-    ]
+    ] + [(f"{png}.png", f"The drawn {cell}, {what}, rendered from the GDS that layout/{cell}.py draws "
+                        "(drawn layout).") for cell, png, what in DRAWN]
     text = banner("figures.rst", run, name)
     for number, (png, caption) in enumerate(captions, start=1):
         text += [f".. figure:: datasheet/{png}", "   :align: center"]
@@ -331,7 +344,7 @@ def main():
         sources = {"transfer": plot_transfer(column), "inl": plot_inl(column), "testpin": plot_testpin(column),
                    "model": plot_model(column)}
         sources["unit"], samples = plot_unit(column)
-        draw_core()
+        draw_blocks()
         write_characteristics(column, core, arguments.name)
         write_power(column, arguments.name)
         write_noise(column, arguments.name)

@@ -107,15 +107,22 @@ def test_typical_leaves_out_samples_and_keeps_statistics():
     assert table.typical(entries(("ss", 1.0), ("sf", 2.0)), "min") is None
 
 
+CORE_DRAWN = {"rocmac_core": True, "rwl_driver": False}
+ALL_SCHEMATIC = {"cim_cell": False}
+
+
 def test_source_follows_the_netlist_and_the_runs():
-    assert table.source(["layout"], [True]) == "extracted core"
+    drawn = {"rocmac_core": True, "out_mirror": True}
+    mixed = {"rocmac_core": True, "rwl_driver": False, "cur_comp": False}
+    assert table.source(["layout"], [drawn]) == "extracted layout"
     assert table.source(["model"], []) == "model"
-    assert table.source(["schematic", "schematic"], [True, True]) == "extracted core, other blocks schematic"
-    assert table.source(["schematic"], [False, False]) == "schematic"
-    for netlists, extracted in ((["schematic"], [True, False]), (["schematic", "layout"], [True]),
-                                (["rc"], [True]), (["schematic"], [])):
+    assert table.source(["schematic", "schematic"], [mixed, mixed]) == \
+        "extracted layout, cur_comp, rwl_driver schematic"
+    assert table.source(["schematic"], [{"cim_cell": False}] * 2) == "schematic"
+    for netlists, runs in ((["schematic"], [drawn, mixed]), (["schematic", "layout"], [drawn]),
+                           (["rc"], [drawn]), (["schematic"], []), (["layout"], [mixed])):
         with pytest.raises(MeasureError):
-            table.source(netlists, extracted)
+            table.source(netlists, runs)
 
 
 def test_result_from_the_status():
@@ -149,9 +156,9 @@ LEAST = {"name": "pm", "figure": "loop.pm_deg", "min": 55, "unit": "deg", "about
 
 def test_line_of_a_met_row():
     values = entries(("tt", 0.0253), ("fs", 0.0456), ("ss", 0.0166))
-    line = table.line(MOST, CORNERS, values, "met on the schematic", [True], None)
+    line = table.line(MOST, CORNERS, values, "met on the schematic", [CORE_DRAWN], None)
     assert (line.least, line.typical, line.greatest, line.worst) == ("0.0166", "0.0253", "0.0456", "0.0456")
-    assert (line.limit, line.source, line.result) == ("at most 0.5", "extracted core, other blocks schematic", "met")
+    assert (line.limit, line.source, line.result) == ("at most 0.5", "extracted layout, rwl_driver schematic", "met")
 
 
 def test_model_and_logic_rows_name_their_own_source():
@@ -165,7 +172,7 @@ def test_model_and_logic_rows_name_their_own_source():
 
 def test_worst_of_a_least_limit_is_the_least():
     values = entries(("tt", 83.4), ("ff", 82.06))
-    line = table.line(LEAST, CORNERS, values, "met on the schematic", [False], None)
+    line = table.line(LEAST, CORNERS, values, "met on the schematic", [ALL_SCHEMATIC], None)
     assert line.worst == "82.06" and line.limit == "at least 55" and line.typical == "83.4"
 
 
@@ -179,7 +186,7 @@ def test_line_of_a_row_not_run():
 def test_missed_row_is_printed_as_a_miss():
     values = entries(("ss", 0.313), ("sf", 0.333))
     row = dict(MOST, corners=["ss", "sf"], unit="%")
-    line = table.line(row, CORNERS, values, "missed on the schematic", [False], "a 6/6 source would meet it")
+    line = table.line(row, CORNERS, values, "missed on the schematic", [ALL_SCHEMATIC], "a 6/6 source would meet it")
     assert line.result == "**missed**"
     assert table.open_item(line).startswith("``inl`` is missed with 0.333 % against at most 0.5 % (ss and sf).")
 
@@ -188,11 +195,11 @@ def test_status_that_contradicts_the_values_fails():
     with pytest.raises(MeasureError):
         table.line(MOST, CORNERS, [], "met on the schematic", [], None)
     with pytest.raises(MeasureError):
-        table.line(MOST, CORNERS, entries(("tt", 0.1)), "not measured", [True], "reason")
+        table.line(MOST, CORNERS, entries(("tt", 0.1)), "not measured", [CORE_DRAWN], "reason")
 
 
 def test_list_table_has_a_line_for_each_row():
-    line = table.line(MOST, CORNERS, entries(("tt", 0.1)), "met on the schematic", [True], None)
+    line = table.line(MOST, CORNERS, entries(("tt", 0.1)), "met on the schematic", [CORE_DRAWN], None)
     text = table.list_table([line, line])
     assert text[0] == ".. list-table::"
     assert sum(entry.startswith("   * - ") for entry in text) == 3

@@ -92,11 +92,18 @@ def test_no_samples_fails(tmp_path):
         runlog.sample_values(tmp_path, "tt", "iunit_ua")
 
 
-def test_extracted_core_is_read_from_the_cells_of_a_run(tmp_path):
-    (tmp_path / "cells.spice").write_text("* The cells of bench inl\n* rocmac_core, extracted by Magic\n")
-    assert runlog.extracted_core(tmp_path)
-    (tmp_path / "cells.spice").write_text("* The cells of bench unit\n* cim_cell\n")
-    assert not runlog.extracted_core(tmp_path)
+def test_cells_of_a_run_say_which_are_extracted(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench inl\n* rocmac_core, extracted by Magic\n.subckt rocmac_core a b\nX0 a b\n.ends\n"
+        "* rwl_driver\n.subckt rwl_driver act rwl\n.ends\n")
+    assert runlog.cells_of_run(tmp_path) == {"rocmac_core": True, "rwl_driver": False}
+
+
+@pytest.mark.parametrize("text", ["* The cells\n", "* other\n.subckt cim_cell a\n.ends\n", ".subckt cim_cell a\n"])
+def test_cells_without_notes_or_a_missing_file_fail(tmp_path, text):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(MeasureError):
+        runlog.cells_of_run(tmp_path)
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(MeasureError):
-        runlog.extracted_core(tmp_path)
+        runlog.cells_of_run(tmp_path)

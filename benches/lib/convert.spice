@@ -53,7 +53,7 @@ xloads test_out code4 code3 code2 code1 code0 done 0 rocmac_loads
 .control
 save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vbias) v(xcol.node) v(xcol.hold) v(vdd) v(macv) v(tstartv)
 + v(xcol.dac4) v(xcol.dac3) v(xcol.dac2) v(xcol.dac1) v(xcol.dac0)
-tran 1n 1.32u
+tran 2n 1.32u
 meas tran tdone when v(done)=0.9 rise=1
 meas tran c4 find v(code4) at=1.3u
 meas tran c3 find v(code3) at=1.3u

@@ -55,7 +55,7 @@ xloads test_out code4 code3 code2 code1 code0 done 0 rocmac_loads
 .control
 save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.rbl) v(vdd) v(macv) v(t90v) v(tstartv)
 + v(xcol.dac4) v(xcol.dac3) v(xcol.dac2) v(xcol.dac1) v(xcol.dac0)
-tran 1n 2.5u
+tran 2n 2.5u
 meas tran tdone when v(done)=0.9 rise=1
 meas tran c4 find v(code4) at=2.45u
 meas tran c3 find v(code3) at=2.45u

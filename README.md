@@ -29,10 +29,11 @@ wwl[15:0], wbl, wblb -------------------------+--> cim_cell x16, dummy at each e
 | cim_cell | cells/cim_cell.spice | 6T storage, read switch on the weight, 5/5 read source on rwl |
 | rwl_driver | cells/rwl_driver.spice | passes vbias to rwl while act is high |
 | bl_clamp | cells/bl_clamp.spice | regulated cascode from rbl to mir, current-limited auxiliary amplifier, standing unit |
-| out_mirror | cells/out_mirror.spice | 36/6 mirror devices driven by an NMOS follower, conversion and test outputs, test-pin sink |
-| ref_dac | cells/ref_dac.spice | 31 replica units, half unit, standing-current sink, regulated common drain |
-| cur_comp | cells/cur_comp.spice | 200 fF node, class-AB reset level, preamplifier, t_d delay and clkd |
-| sa_latch | cells/sa_latch.spice | StrongARM latch and set-reset latch |
+| out_mirror | cells/out_mirror.spice | 36/6 mirror devices driven by an NMOS follower, conversion output steered to conv or park by sel, test output and its sink; drawn by layout/out_mirror.py |
+| park_sink | cells/park_sink.spice | diode-connected sink of the parked columns' currents; drawn by layout/park_sink.py |
+| ref_dac | cells/ref_dac.spice | 31 replica units, half unit, standing-current sink, regulated common drain; drawn by layout/ref_dac.py |
+| cur_comp | cells/cur_comp.spice | 200 fF node, class-AB reset level (hold), preamplifier, t_d delay and clkd; drawn by layout/cur_comp.py |
+| sa_latch | cells/sa_latch.spice | StrongARM latch and set-reset latch; drawn by layout/sa_latch.py |
 | sar_ctrl | rtl/sar_ctrl.sv | SAR controller clocked by clkd |
 | rocmac_core | cells/rocmac_core.spice | 16 cells, 2 dummies, clamp; drawn by layout/rocmac_core.py |
 | rocmac_column | cells/rocmac_column.spice | the top level |
@@ -124,10 +125,11 @@ Two commands build and check everything from source:
 | Command | What it does |
 |---|---|
 | `make` | builds the controller's Icarus model and its kit-cell netlist, then converts every MAC value at tt on the whole column and prints MAC against code |
-| `make check` | installs pytest and matplotlib at the versions pinned in `requirements.txt`, runs the tests in `tests/`, draws the core, then `signoff run signoff/rocmac_core.toml` and `signoff run signoff/rocmac.toml` |
-| `make layout` | draws the core into `build/layout/rocmac_core.gds`; `make picture` also renders `doc/rocmac_core.png` |
+| `make check` | installs pytest and matplotlib at the versions pinned in `requirements.txt`, runs the tests in `tests/`, draws every block, then `signoff run` on the drawn blocks' configurations (`rocmac_core`, `rocmac_mirror`, `rocmac_dac`, `rocmac_compare`) and on the column's (`rocmac`) |
+| `make layout` | draws every block that has a script in `layout/` into `build/layout/BLOCK.gds`; `make picture` also renders `doc/BLOCK.png` |
 | `make model` | runs the model bench at tt: the block runs, the column's INL sweep and the model in Icarus; about 80 s on one core |
 | `make sar` | runs the controller's self-checking bench and its reset test in Icarus and prints `failures` and `unknown_outputs`; a few seconds |
+| `make mismatch SEED=7` | runs inl and testpin at tt, ss and ff and first and convert (MAC 15 and 16) at tt on 16 samples of another draw, and writes `doc/mismatch.rst`; outside CI, about 15 minutes on 8 cores |
 | `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst`; outside CI, about ten minutes on two cores |
 | `make flow` | places and routes the SAR controller with the kit's stock OpenROAD flow in `build/flow/` and prints its worst setup and hold slack and its route violations; about 80 s on two cores |
 | `make datasheet RUN_NAME="signoff run of commit abc1234"` | installs matplotlib at its pinned version, then draws the plots and writes the tables of `doc/datasheet.rst` into `doc/datasheet/` from the run in `build/signoff/rocmac` and `build/signoff/rocmac_core` (another with `RUN=`), named as given |
@@ -170,7 +172,7 @@ The tables below give the time of each bench in `.ci/run` on a clean clone of co
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the two levels above |
-| layout/ | the klayout.db script that draws the core, and the script that renders its picture |
+| layout/ | one klayout.db script a drawn block, the primitives they share (`canvas.py`), and the script that renders a block's picture |
 | rtl/ | the SAR controller, its synthesis script and make rules |
 | flow/ | settings, constraints and run script of the controller's OpenROAD flow |
 | benches/ | ngspice decks, one a bench; `benches/lib/` holds the bench bias generator, shared stimulus and the power bench's copy of the column with a supply pin per block, `benches/model/` the model bench's block decks, `benches/sar/` the controller's Icarus testbenches |
@@ -179,5 +181,5 @@ The tables below give the time of each bench in `.ci/run` on a clean clone of co
 | tests/ | pytest tests of `meas/` and `scripts/crossings.py`, with their inputs in `tests/cases/`; `tests/faults/` holds the planted faults |
 | scripts/ | generators of the row stimulus, the sweeps, the levels and the controller's SPICE, the model bench, the crossing runs, the datasheet's plots and tables, and report helpers |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | the datasheet (`doc/datasheet.rst`), design review, design failures and the crossing record; `doc/attempts/` keeps the three attempts at row unit_drain_cold as patches |
+| doc/ | the datasheet (`doc/datasheet.rst`), design review, design failures, the crossing record, the mismatch record of another draw (`doc/mismatch.rst`) and the drawn blocks' pictures; `doc/attempts/` keeps the three attempts at row unit_drain_cold as patches |
 | doc/datasheet/ | the datasheet's plots and tables, generated by `make datasheet` |
