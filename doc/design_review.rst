@@ -13,13 +13,15 @@ against the specification and working cases by hand. The tables below keep
 each finding with its failing case, its severity, the fix taken into the
 design, and the run that covers it with that run's result.
 
-Unless a row says otherwise, results are from ``signoff run
-signoff/rocmac_core.toml`` (SIGNOFF PASS) and ``signoff run
+Unless a row says otherwise, the results of sections 2 to 4 are from
+``signoff run signoff/rocmac_core.toml`` (SIGNOFF PASS) and ``signoff run
 signoff/rocmac.toml`` (SIGNOFF OPEN) of 2026-12-25 on commit b780035, with
-6 parallel runs on 8 cores. The column benches simulate the core (the 16
-cells, the dummies and the clamp) from its extracted layout and every other
-block from its schematic, with estimated wire loads. Figures marked as
-design runs are from single benches run outside that whole run.
+6 parallel runs on 8 cores, when the core alone was drawn. Those of
+sections 5 and 6 are from ``.ci/run`` on a clean clone of commit ac01d23
+(8 cores, empty HOME), in which every block but the row drivers comes from
+its extracted layout: the core, the mirror, the park sink, the DAC, the
+comparator and the latch. Figures marked as design runs are from single
+benches run outside those whole runs.
 
 2 First review
 --------------
@@ -284,7 +286,128 @@ ran single benches in a copy. The table below keeps its findings.
        at least 60.6 deg (ff, 1.98 V, -20 C). unit_drain misses 0.3 % at
        every crossing at -20 C (0.309 to 0.337 %), as at the cold corners.
 
-5 Noise in the budgets
+5 Review of the finished column
+-------------------------------
+
+The fourth review read the finished column with its core drawn, the model,
+the logic and the datasheet. Its findings were closed while the mirror, the
+DAC, the comparator and the latch were drawn, so the runs below simulate
+every block but the row drivers from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R4-1
+     - The 16 fixed-seed samples are 16 dies, and convert_mismatch ran only
+       samples 1 to 8, never the worst INL die (sample 14).
+     - serious
+     - Row convert_mismatch runs all 16 samples. ``make mismatch SEED=n``
+       runs inl and testpin at tt, ss and ff and first and convert (MAC 15
+       and 16) at tt on 16 samples of another draw and writes the mismatch
+       record.
+     - Row convert_mismatch, MAC 15 and 16 in 16 samples: no code error, met.
+       Mismatch record of seed 7: see the mismatch record, with its seed and commit.
+   * - R4-2
+     - The start-up row ramps the supply in 200 ns, and the comparator's
+       beta multiplier has a stable zero-current state.
+     - serious
+     - powerup bench: supply ramps of 10 us and 1 ms and a dip to 1.0 V for
+       1 us, the clock held, then one all-ones write and a conversion of
+       MAC 16. It prints the time from 90 % supply until the comparator's
+       supply current, that of its bias core and the branches that copy
+       it, is within 10 % of its settled level.
+     - Rows powerup_code and brownout_code, every corner: MAC 16 right
+       after each. Rows powerup_bias (10 us ramp) and brownout_bias:
+       0.006 to 0.667 us (ss) after the 10 us ramp and 0.002 to 0.273 us (sf) after the dip, at most 0.9 us. On the 1 ms ramp the bias follows the
+       supply, which spends 100 us between 90 and 100 %, so that figure
+       (up to 62.4 us at ss and 53.8 us at fs, 0.30 to 0.78 us at the other corners at the 1.62 V corners) is printed and gates nothing.
+   * - R4-3
+     - first.sp kept the trial history (words 3, 1, 0) only for its first
+       probe.
+     - major
+     - Every bisection step runs a word-1 trial, then the word-0 trial.
+     - t(0) before and after (design runs of first, drawn core, schematic
+       mirror, DAC and comparator): tt 0.4854 and 0.4854, ss 0.4892 and
+       0.4845, ff 0.4746 and 0.4746, sf 0.4897 and 0.4850, fs 0.4642 and
+       0.4595 LSB. Row first_transition, 16 samples at 5 corners:
+       worst 0.152 LSB (fs, sample 14), met, at most 0.4 LSB.
+   * - R4-4
+     - Test-mode entry passes vcasn to the sink cascode through a pfet with
+       a VSG of about vcasn, and the DC test-pin sweep cannot see its
+       settling.
+     - serious
+     - tm_entry bench: a transient of the test pin after tm rises, at MAC 0
+       and 16, tester on a 1.0 V pin. An lvt nfet now passes vcasn beside
+       the pfet.
+     - Without the lvt pass the test current settled within 0.5 %FS in
+       0.38 us at sf, MAC 0 (design run), so the failing case did not
+       appear at the locked corners. With it, row tm_entry (error 5 us
+       after tm rises, every corner): at most 0.0003 %FS, met, at most 0.5 %FS.
+       Settling to 0.5 %FS takes 0.52 us at MAC 16, set by the tester's own
+       100 ns.
+   * - R4-5
+     - pm_mirror was taken with tm low only.
+     - minor
+     - The loop bench takes the mirror loop in test mode with the tester
+       too, and pm_mirror is the worst of the four states.
+     - Row pm_mirror: 63.8 to 68.0 deg (ff worst), at least 55 deg, met. In test mode the margin is 0.4 to
+       0.6 deg above that with tm low at every corner.
+   * - R4-6
+     - The review table gave the follower eight units, and the plan's vbias
+       load was five to six times low.
+     - minor
+     - DR-1 corrected to 24 units. The datasheet's pin table carries the
+       measured vbias load.
+     - vbias_load run, as in the datasheet.
+
+6 Review of the array plan
+--------------------------
+
+The fifth review read section 9 of the architecture, the array of four
+columns. Its findings on the mirror are built into the single column now, so
+that the mirror is drawn once. R5-1, R5-4, R5-5 and R5-6 concern the array
+and its sequencer, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R5-2
+     - A series transmission gate a column would load the node with about
+       0.5 pF at ss.
+     - serious
+     - The mirror steers its conversion current between a conversion and a
+       park cascode on one source node, their gates switched between vcasp
+       and vdd by sel. The swap dumps a cascode gate's charge on vcasp, so
+       vcasp has a 32 x 32 um capacitor (Design failures, items 41 to 44).
+       In the single column sel is tied on, and the park cascode's drain
+       sits on park, so the node's capacitance is unchanged.
+     - steer bench, every corner, MAC 1 and 16: a parked mirror selected
+       6 ns after a falling edge, the column converted before holding the
+       node until then. Row steer_release: 0.37 to 2.97 mV (ss, MAC 1), met, at most 10
+       mV. Row steer_decisions: no wrong decision, met. The conversion current
+       in the first trial is within 0.143 LSB of its settled value.
+   * - R5-3
+     - A park node held near the reset level would need a standing current
+       or a loop.
+     - serious
+     - park_sink is one diode-connected 20/1 nfet.
+     - Row park_margin, the park cascode's VDS less its VDSsat from a
+       replica in the steer bench with 3 (MAC + 1) units in the sink:
+       402 to 873 mV (fs, MAC 16 worst), at least 0 mV, met.
+
+7 Noise in the budgets
 ----------------------
 
 The decision noise enters the first-transition and INL budgets of the
