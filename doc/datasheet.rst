@@ -351,11 +351,11 @@ timing, noise or settling of its own.
 9 CI time
 ---------
 
-The whole of ``.ci/run`` on a clean clone of commit b5063f3, with an empty
-HOME, took 980 s of wall time on 8 cores and ended with exit 0. The column's
-benches took about 117 core-minutes, or about an hour on a 2-core machine, and
-the mismatch rows about 28 of those. The core time of each bench is listed in
-the README.
+The whole of ``.ci/run`` on a clean clone of commit ac01d23, with an empty
+HOME, took 3404 s of wall time on 8 cores and ended with exit 0. The column's
+benches took about 405 core-minutes, so a 2-core machine would need more than
+the 120 minutes that CI has. The core time of each bench is listed in the
+README.
 
 10 Plots
 --------

@@ -183,6 +183,9 @@ def bench_of(row):
     return row["figure"].split(".")[0]
 
 
+KIT_CELLS = "sky130_fd_sc_"
+
+
 def source(netlists, runs):
     """What a row was simulated on.
 
@@ -195,20 +198,23 @@ def source(netlists, runs):
     netlist = netlists.pop()
     if netlist == "model":
         return "model"
-    if netlist not in ("layout", "schematic"):
+    # configured: every cell of the bench as its configuration gives it
+    if netlist not in ("layout", "configured", "schematic"):
         raise MeasureError(f"netlist {netlist!r} is not known")
     runs = [dict(run) for run in runs]
     if not runs or any(run != runs[0] for run in runs):
         raise MeasureError("the runs of the bench do not take the same cells from their layouts")
     drawn = sorted(cell for cell, extracted in runs[0].items() if extracted)
     schematic = sorted(cell for cell, extracted in runs[0].items() if not extracted)
-    if netlist == "layout" and schematic:
+    if netlist != "schematic" and schematic:
         raise MeasureError(f"signoff says layout, but {', '.join(schematic)} came from schematics")
     if not drawn:
         return "schematic"
     if not schematic:
         return "extracted layout"
-    return f"extracted layout, {', '.join(schematic)} schematic"
+    own = [cell for cell in schematic if not cell.startswith(KIT_CELLS)]
+    named = own + (["kit logic cells"] if len(own) < len(schematic) else [])
+    return f"extracted layout, {', '.join(named)} schematic"
 
 
 def result(status, stretch, reason=None):

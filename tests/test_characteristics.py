@@ -115,12 +115,16 @@ def test_source_follows_the_netlist_and_the_runs():
     drawn = {"rocmac_core": True, "out_mirror": True}
     mixed = {"rocmac_core": True, "rwl_driver": False, "cur_comp": False}
     assert table.source(["layout"], [drawn]) == "extracted layout"
+    assert table.source(["configured"], [drawn]) == "extracted layout"
     assert table.source(["model"], []) == "model"
     assert table.source(["schematic", "schematic"], [mixed, mixed]) == \
         "extracted layout, cur_comp, rwl_driver schematic"
     assert table.source(["schematic"], [{"cim_cell": False}] * 2) == "schematic"
+    logic = dict(mixed, sky130_fd_sc_hd__inv_1=False, sky130_fd_sc_hd__inv_2=False)
+    assert table.source(["schematic"], [logic]) == "extracted layout, cur_comp, rwl_driver, kit logic cells schematic"
     for netlists, runs in ((["schematic"], [drawn, mixed]), (["schematic", "layout"], [drawn]),
-                           (["rc"], [drawn]), (["schematic"], []), (["layout"], [mixed])):
+                           (["rc"], [drawn]), (["schematic"], []), (["layout"], [mixed]),
+                           (["configured"], [mixed])):
         with pytest.raises(MeasureError):
             table.source(netlists, runs)
 

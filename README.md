@@ -46,7 +46,7 @@ The controller is placed and routed by the kit's stock OpenROAD flow (OpenROAD-f
 
 The real-number model (`model/rocmac_model.sv`) follows the column's equations. Each conducting cell adds its own unit current, moved by the bitline shift coefficient for every further conducting row, on top of the standing current. The mirror multiplies the core current by its gain, the DAC adds the cells of each set bit to its word-0 current, and the latch compares the two with the comparator's offset at the falling clock edge. A column gets its own mismatch from one seed, with a draw for every cell, every DAC cell and the mirror gain.
 
-The model bench (`scripts/model_bench.py`, `make model`) takes every parameter from block runs that it makes on the netlist of the corner being signed off, with the core extracted. The mismatch runs switch the kit's mismatch on with the corner's fixed seed and draw several copies of a block in one deck. It then runs the inl deck's sweep on the transistors and prints the largest INL difference between the model and the transistors, and the gain-error sigma of 200 model columns with fixed seeds.
+The model bench (`scripts/model_bench.py`, `make model`) takes every parameter from block runs that it makes on the netlist of the corner being signed off, with every drawn block extracted. The mismatch runs switch the kit's mismatch on with the corner's fixed seed and draw several copies of a block in one deck. It then runs the inl deck's sweep on the transistors and prints the largest INL difference between the model and the transistors, and the gain-error sigma of 200 model columns with fixed seeds.
 
 The block runs and the parameters that each gives are listed below.
 
@@ -54,42 +54,62 @@ The block runs and the parameters that each gives are listed below.
 |---|---|
 | extracted core swept over MAC 0 to 16, mir held | istand_ua, iunit_ua and bl_shift_coef, from a fit of iunit * n * (1 + bl_shift_coef * n) |
 | four extracted cores, one row at a time, mismatch on | unit_sigma, the relative sigma of the 64 cell currents |
-| mirror input swept from 1 to 17 uA | mirror_gain and mirror_offset_ua, from a line fit |
-| sixteen mirrors at 1 and 17 uA, mismatch on | mirror_sigma, the relative sigma of the conversion gain |
-| DAC words 0 to 23 | dac_base_ua (half unit and the output's replica sink) and dac_unit0_ua to dac_unit4_ua |
-| eight DACs at words 0 to 16, mismatch on | dac_sigma, pooled from the groups' deviations weighted by their size |
-| comparator and latch, bisection over strobes in the column's inl sweep | offset_ua, shared by the model and the transistors' INL |
+| extracted mirror input swept from 1 to 17 uA | mirror_gain and mirror_offset_ua, from a line fit |
+| sixteen extracted mirrors at 1 and 17 uA, mismatch on | mirror_sigma, the relative sigma of the conversion gain |
+| extracted DAC at words 0 to 23 | dac_base_ua (half unit and the output's replica sink) and dac_unit0_ua to dac_unit4_ua |
+| eight extracted DACs at words 0 to 16, mismatch on | dac_sigma, pooled from the groups' deviations weighted by their size |
+| extracted comparator and latch, bisection over strobes in the column's inl sweep | offset_ua, shared by the model and the transistors' INL |
 
 ## 2 Results
 
-The tables below are signoff's `spec/table.md` from the `signoff run` of both configurations inside `.ci/run` on a clean clone of commit b5063f3 (2026-12-25, 8 cores, empty HOME). The core (16 cells, the dummies and the clamp) is drawn by `layout/rocmac_core.py`, passes DRC and LVS, and is simulated from its extracted layout in every bench that includes it. The other blocks are simulated from their schematics with estimated wire loads, which is why signoff marks the column's rows "on the schematic". The rows model_agreement and gain_sigma come from the real-number model, whose parameters are taken from block runs with the extracted core. The SAR rows come from the controller's RTL in Icarus and from its netlist as routed by the OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same rows with their least, typical and greatest values and their sources.
+The tables below are signoff's `spec/table.md` from the `signoff run` of every configuration inside `.ci/run` on a clean clone of commit ac01d23 (2026-12-25, 8 cores, empty HOME). Every block but the row drivers is drawn by its script in `layout/`, passes DRC and LVS in its own configuration, and is simulated from its extracted layout in every bench that includes it: the core, the mirror, the park sink, the DAC, the comparator and the latch. The row drivers stay schematic with estimated wire loads, and so do the wires between blocks, which is why signoff marks most of the column's rows "on the schematic". The rows model_agreement and gain_sigma come from the real-number model, whose parameters are taken from block runs on the extracted layout. The SAR rows come from the controller's RTL in Icarus and from its netlist as routed by the OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same rows with their least, typical and greatest values and their sources.
 
-The drawn core's own configuration ended in SIGNOFF PASS (drc, lvs, pex, its row and its planted fault).
+Each drawn block's own configuration ended in SIGNOFF PASS (drc, lvs, pex, its row, and the planted layout faults of the core and the mirror). Their rows are listed below, one table a configuration.
+
+The core (16 cells, the dummies and the clamp) (rocmac_core):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bitline shift between MAC 0 and MAC 16 on the extracted core, held by its own clamp | at most 10 | 1.9061 | mV | fs | 1.4591 | 1.9061 | met |
 
-The column's configuration ended in SIGNOFF OPEN, with 36 of 37 items of the specification met and all four planted faults caught. Rows after the SAR rows are the project's own, from the design review (doc/design_review.rst). Mismatch rows run 16 or 8 fixed-seed samples at tt.
+The mirror and park sink (rocmac_mirror):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Test-pin current against the input current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF, extracted mirror alone | at most 2 | 0.082354 | %FS | fs | 0.025272 | 0.082354 | met |
+
+The DAC (rocmac_dac):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase margin of the regulated common drain, worse of words 0 and 23, extracted DAC alone | at least 55 | 69.661 | deg | ff | 69.661 | 73.628 | met |
+
+The comparator and latch (rocmac_compare):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wrong decisions after steps from -15.5 and +7.5 units to within half a unit, extracted comparator and latch | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+The column's configuration ended in SIGNOFF OPEN, with 44 of 45 items of the specification met and all four planted faults caught. Rows after the SAR rows are the project's own, from the design review (doc/design_review.rst). Mismatch rows run 16 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code error of the whole column, every MAC value, weights written and read through the column | at most 0 | 0 | LSB | tt mac=0 | 0 | 0 | met on the schematic |
 | Code error of the whole column at MAC 0, 1, 5, 10, 15 and 16, every corner | at most 0 | 0 | LSB | tt mac=0 | 0 | 0 | met on the schematic |
-| INL over MAC 0 to 16, untrimmed, column with the extracted core | at most 0.5 | 0.045625 | LSB | fs | 0.0093841 | 0.045625 | met on the schematic |
-| INL at typical, column with the extracted core (stretch) | at most 0.25 | 0.025308 | LSB | tt | 0.025308 | 0.025308 | met on the schematic (stretch) |
-| Bitline shift between MAC 0 and MAC 16, extracted core | at most 10 | 1.9686 | mV | fs | 1.5143 | 1.9686 | met on the schematic |
-| Clamp loop phase margin at MAC 0, loaded with the extracted bitline | at least 55 | 82.056 | deg | ff | 82.056 | 83.396 | met on the schematic |
-| Clamp loop phase margin at MAC 16, loaded with the extracted bitline | at least 55 | 92.417 | deg | ss | 92.417 | 93.12 | met on the schematic |
-| Phase margin of the mirror's level-shifted input loop, worse of MAC 0 and MAC 16 | at least 55 | 62.549 | deg | ff | 62.549 | 66.734 | met on the schematic |
-| Phase margin of the DAC drain's regulated cascode, worse of words 0 and 23 | at least 55 | 78.482 | deg | ff | 78.482 | 81.478 | met on the schematic |
-| Power-up with all rows active: supply at 90 % to a settled bitline and a right code | at most 2 | 1.1011 | us | fs | 1.0764 | 1.1011 | met on the schematic |
+| INL over MAC 0 to 16, untrimmed, column with the extracted core | at most 0.5 | 0.052499 | LSB | ff | 0.033048 | 0.052499 | met on the schematic |
+| INL at typical, column with the extracted core (stretch) | at most 0.25 | 0.048442 | LSB | tt | 0.048442 | 0.048442 | met on the schematic (stretch) |
+| Bitline shift between MAC 0 and MAC 16, extracted core | at most 10 | 1.9684 | mV | fs | 1.514 | 1.9684 | met on the schematic |
+| Clamp loop phase margin at MAC 0, loaded with the extracted bitline | at least 55 | 82.056 | deg | ff | 82.056 | 83.397 | met on the schematic |
+| Clamp loop phase margin at MAC 16, loaded with the extracted bitline | at least 55 | 92.423 | deg | ss | 92.423 | 93.128 | met on the schematic |
+| Phase margin of the mirror's level-shifted input loop, worse of MAC 0 and MAC 16 | at least 55 | 63.798 | deg | ff | 63.798 | 68 | met on the schematic |
+| Phase margin of the DAC drain's regulated cascode, worse of words 0 and 23 | at least 55 | 69.669 | deg | ff | 69.669 | 73.648 | met on the schematic |
+| Power-up with all rows active: supply at 90 % to a settled bitline and a right code | at most 2 | 1.1072 | us | fs | 1.0823 | 1.1072 | met on the schematic |
 | Unit-current mismatch sigma over mean, mismatch run at typical | at most 0.03 | 0.010798 |  | tt, sigma/mean of 30 samples | 0.010798 | 0.010798 | met on the schematic |
-| First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.13651 | LSB | fs sample 14 | 0.007942 | 0.13651 | met on the schematic |
-| Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.078389 | %FS | fs | 0.028731 | 0.078389 | met on the schematic |
-| Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 140.1 | uW | tt | 140.1 | 140.1 | met on the schematic |
-| Largest INL difference between the model and the transistors over MAC 0 to 16 | at most 0.2 | 0.002424 | LSB | tt | 0.002424 | 0.002424 | met on the schematic |
-| Column-to-column gain-error sigma over 200 model columns (stretch) | at most 1 | 0.6345 | % | tt | 0.6345 | 0.6345 | met on the schematic (stretch) |
+| First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.15185 | LSB | fs sample 14 | 0.016886 | 0.15185 | met on the schematic |
+| Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.081301 | %FS | fs | 0.025587 | 0.081301 | met on the schematic |
+| Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 145.72 | uW | tt | 145.72 | 145.72 | met on the schematic |
+| Largest INL difference between the model and the transistors over MAC 0 to 16 | at most 0.2 | 0.0026272 | LSB | tt | 0.0026272 | 0.0026272 | met on the schematic |
+| Column-to-column gain-error sigma over 200 model columns (stretch) | at most 1 | 0.60672 | % | tt | 0.60672 | 0.60672 | met on the schematic (stretch) |
 | Self-checking bench of the SAR controller around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed SAR controller, slow and fast Liberty, 5 % derate | at least 0 | 0.669 | ns | tt | 0.669 | 0.669 | met |
@@ -100,23 +120,35 @@ The column's configuration ended in SIGNOFF OPEN, with 36 of 37 items of the spe
 | Code error with 2 kohm added to the bench's 3.6 kohm vbias source, past the pin rule's 5 kohm | at most 0 | 0 | LSB | tt mac=15 rsource=2k | 0 | 0 | met on the schematic |
 | DAC word between the end of reset and start, controller reset as on the chip | at most 0 | 0 |  | tt mac=0 | 0 | 0 | met on the schematic |
 | DAC word between the end of the power-up reset and start | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Node minus reset level at each release of a trial within half a unit, after railed trials | at most 10 | 5.52 | mV | ss mac=15 | 0.4757 | 5.52 | met on the schematic |
-| DAC common drain minus rbl over words 0 to 23 | at most 5 | 1.8969 | mV | ss | 0.77104 | 1.8969 | met on the schematic |
-| mir - rbl less the clamp cascode's VDSsat at MAC 16 | at least 150 | 248.6 | mV | sf | 248.6 | 288.94 | met on the schematic |
+| Node minus reset level at each release of a trial within half a unit, after railed trials | at most 10 | 5.0354 | mV | ss mac=8 | 0.4782 | 5.0354 | met on the schematic |
+| DAC common drain minus rbl over words 0 to 23 | at most 5 | 1.8959 | mV | ss | 0.77013 | 1.8959 | met on the schematic |
+| mir - rbl less the clamp cascode's VDSsat at MAC 16 | at least 150 | 253.48 | mV | sf | 253.48 | 293.75 | met on the schematic |
 | Unit current at rbl + 50 mV against rbl | at most 0.3 | 0.28119 | % | ff | 0.25869 | 0.28119 | met on the schematic |
 | Unit current at rbl + 50 mV against rbl, cold corners | at most 0.3 | 0.33344 | % | sf | 0.31331 | 0.33344 | missed on the schematic |
-| Wrong decisions of the comparator and latch after steps from -7.5, -15.5 and +3.5 units to within half a unit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Node minus reset level at the release into a trial within half a unit, comparator and latch alone | at most 10 | 3.9019 | mV | ss | 0.4683 | 3.9019 | met on the schematic |
-| Input-referred rms noise of one decision over the 50 ns integration, estimated from .noise, worse of MAC 0 and MAC 16 | at most 0.025 | 0.015795 | LSB | ff | 0.014341 | 0.015795 | met on the schematic |
-| Power-up with mixed weights and activations (MAC 8) to a settled bitline and a right code | at most 2 | 1.0656 | us | fs | 1.047 | 1.0656 | met on the schematic |
-| INL over MAC 0 to 16 in every one of 16 fixed-seed mismatch samples | at most 0.5 | 0.28043 | LSB | tt sample 14 | 0.038471 | 0.28043 | met on the schematic |
-| Sigma of the column-to-DAC gain error at full scale over 16 fixed-seed samples | at most 0.7 | 0.42102 | % | tt, sigma of 16 samples | 0.42102 | 0.42102 | met on the schematic |
-| Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.88727 | %FS | tt sample 14 | 0.033077 | 0.88727 | met on the schematic |
-| Code error at MAC 15 and 16 in every one of 8 fixed-seed mismatch samples | at most 0 | 0 | LSB | tt mac=15 sample 1 | 0 | 0 | met on the schematic |
+| Wrong decisions of the comparator and latch after steps from -7.5, -15.5 and +3.5 units to within half a unit | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Node minus reset level at the release into a trial within half a unit, comparator and latch alone | at most 10 | 3.8182 | mV | ss | 0.4722 | 3.8182 | met |
+| Input-referred rms noise of one decision over the 50 ns integration, estimated from .noise, worse of MAC 0 and MAC 16 | at most 0.025 | 0.015742 | LSB | ff | 0.01429 | 0.015742 | met on the schematic |
+| Test-pin current 5 us after tm rises against its settled value, tester on a 1.0 V pin | at most 0.5 | 0.0003151 | %FS | ss mac=16 | 1.7666e-07 | 0.0003151 | met on the schematic |
+| Node minus reset level at the first release after a parked mirror is selected | at most 10 | 2.9692 | mV | ss mac=1 | 0.3676 | 2.9692 | met on the schematic |
+| Wrong decisions in the two trials, half a unit either side, after a parked mirror is selected | at most 0 | 0 |  | tt mac=1 | 0 | 0 | met on the schematic |
+| Park cascode's VDS less its VDSsat with the park sink carrying three parked columns, 6 to 51 units | at least 0 | 401.77 | mV | fs mac=16 | 401.77 | 873.25 | met on the schematic |
+| Comparator bias current within 10 % of its level, from 90 % supply, supply ramp of 10 us | at most 0.9 | 0.66694 | us | ss ramp=10u | 0.0060519 | 0.66694 | met on the schematic |
+| Code error at MAC 16 after supply ramps of 10 us and 1 ms with the clock held | at most 0 | 0 | LSB | tt ramp=10u | 0 | 0 | met on the schematic |
+| Comparator bias current within 10 % of its level, from 90 % supply, after a dip to 1.0 V for 1 us | at most 0.9 | 0.27282 | us | sf dip=1 | 0.001829 | 0.27282 | met on the schematic |
+| Code error at MAC 16 after a supply dip to 1.0 V for 1 us with the clock held | at most 0 | 0 | LSB | tt dip=1 | 0 | 0 | met on the schematic |
+| Power-up with mixed weights and activations (MAC 8) to a settled bitline and a right code | at most 2 | 1.0702 | us | fs | 1.053 | 1.0702 | met on the schematic |
+| INL over MAC 0 to 16 in every one of 16 fixed-seed mismatch samples | at most 0.5 | 0.22659 | LSB | tt sample 7 | 0.040874 | 0.22659 | met on the schematic |
+| Sigma of the column-to-DAC gain error at full scale over 16 fixed-seed samples | at most 0.7 | 0.5834 | % | tt, sigma of 16 samples | 0.5834 | 0.5834 | met on the schematic |
+| Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.68218 | %FS | tt sample 8 | 0.069409 | 0.68218 | met on the schematic |
+| Code error at MAC 15 and 16 in every one of 16 fixed-seed mismatch samples | at most 0 | 0 | LSB | tt mac=15 sample 1 | 0 | 0 | met on the schematic |
 
 Rows that are not met stand in `signoff/pending`, which CI prints, and every part of the specification is built. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). Three attempts at it are kept in `doc/attempts/` and described in the design failures (entry 39), and the row carries them as out of reach.
 
-![Drawn core](doc/rocmac_core.png)
+The drawn blocks are shown below, each rendered from its GDS by `make picture`.
+
+| Core | Mirror | DAC | Comparator | Latch | Park sink |
+|---|---|---|---|---|---|
+| ![Drawn core](doc/rocmac_core.png) | ![Drawn mirror](doc/out_mirror.png) | ![Drawn DAC](doc/ref_dac.png) | ![Drawn comparator](doc/cur_comp.png) | ![Drawn latch](doc/sa_latch.png) | ![Drawn park sink](doc/park_sink.png) |
 
 ## 3 Use
 
@@ -140,32 +172,60 @@ Two commands build and check everything from source:
 
 ## 4 CI time
 
-The tables below give the time of each bench in `.ci/run` on a clean clone of commit b5063f3 with an empty HOME and CI=true, on 8 cores (`scripts/bench_times.py`). It ended with exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the column, in 980 s of wall time. Every deck and the model bench run on one thread, and the flow (sar_flow) on two. The column's benches took about 117 core-minutes, which would be about an hour on a 2-core machine. The mismatch rows (inl, testpin and convert samples) take about 28 of those core-minutes. The figures of section 2 come from the same run.
+The tables below give the time of each bench in `.ci/run` on a clean clone of commit ac01d23 with an empty HOME and CI=true, on 8 cores (`scripts/bench_times.py`). It ended with exit 0, SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for the column, in 3404 s of wall time. That is over the 30 minutes that CI aims at, though well inside its 120 minutes. Every deck and the model bench run on one thread, and the flow (sar_flow) on two. The column's benches took about 405 core-minutes, which would be about three and a half hours on a 2-core machine, past CI's limit there. Against the run of the core alone drawn (117 core-minutes), the extracted mirror, DAC and comparator make each column bench, DC sweeps included, 2.8 to 3.2 times slower (convert 77 s a run against 27 s), the first-transition bisection runs twice the trials, and the new benches (powerup, steer, tm_entry) and the 8 more convert_mismatch samples add about 55 core-minutes. The figures of section 2 come from the same run.
+
+rocmac_core:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| core_shift | 5 | 5 | 1.0 |
-| all | 5 | 5 | |
+| core_shift | 5 | 8 | 1.6 |
+| all | 5 | 8 | |
+
+rocmac_mirror:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| comp_step | 5 | 22 | 4.3 |
-| convert | 87 | 2378 | 27.3 |
-| convert_late | 20 | 549 | 27.4 |
-| first | 80 | 1526 | 19.1 |
-| headroom | 2 | 1 | 0.7 |
-| inl | 21 | 819 | 39.0 |
-| loop | 5 | 37 | 7.4 |
-| model | 1 | 69 | 69.2 |
-| noise | 5 | 73 | 14.6 |
-| power | 1 | 90 | 90.0 |
-| sar_flow | 1 | 68 | 67.6 |
-| sar_sim | 1 | 1 | 1.2 |
-| startup | 5 | 306 | 61.1 |
-| startup_mixed | 5 | 242 | 48.4 |
-| testpin | 21 | 801 | 38.2 |
-| unit | 34 | 11 | 0.3 |
-| all | 294 | 6993 | |
+| mirror_testpin | 5 | 104 | 20.8 |
+| all | 5 | 104 | |
+
+rocmac_dac:
+
+| Bench | Runs | Core-seconds | Seconds a run |
+|---|---:|---:|---:|
+| dac_loop | 5 | 12 | 2.5 |
+| all | 5 | 12 | |
+
+rocmac_compare:
+
+| Bench | Runs | Core-seconds | Seconds a run |
+|---|---:|---:|---:|
+| compare_step | 5 | 52 | 10.4 |
+| all | 5 | 52 | |
+
+rocmac:
+
+| Bench | Runs | Core-seconds | Seconds a run |
+|---|---:|---:|---:|
+| comp_step | 5 | 38 | 7.7 |
+| convert | 103 | 7972 | 77.4 |
+| convert_late | 20 | 1383 | 69.2 |
+| first | 80 | 5588 | 69.8 |
+| headroom | 2 | 3 | 1.4 |
+| inl | 21 | 2640 | 125.7 |
+| loop | 5 | 129 | 25.8 |
+| model | 1 | 233 | 232.8 |
+| noise | 5 | 230 | 46.0 |
+| power | 1 | 189 | 189.4 |
+| powerup | 15 | 1650 | 110.0 |
+| sar_flow | 1 | 132 | 131.6 |
+| sar_sim | 1 | 2 | 2.3 |
+| startup | 5 | 740 | 148.1 |
+| startup_mixed | 5 | 748 | 149.5 |
+| steer | 10 | 264 | 26.4 |
+| testpin | 21 | 2243 | 106.8 |
+| tm_entry | 10 | 82 | 8.2 |
+| unit | 34 | 25 | 0.7 |
+| all | 345 | 24291 | |
 
 ## 5 Repository
 
