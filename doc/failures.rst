@@ -361,3 +361,17 @@ Drawn blocks
     common-centroid array with about 58 fF of wiring. Carrying sum on metal
     3 did not lower it, but it cut sum's coupling to the switch gates from
     18 to 7 fF, so it stays. The margin is 14.7 deg inside the limit.
+
+53. **Schematic faults on drawn blocks.** The planted circuit faults edited
+    cells/out_mirror.spice and cells/ref_dac.spice. Once those blocks were
+    drawn, the column simulated their extracted layouts, so the patched
+    schematics reached no simulation and neither fault would have been
+    caught. Both are now patches to the layout scripts (the conversion
+    fingers drawn 5.7 um long, the DAC capacitor drawn 4 x 4 um), rebuilt by
+    make layout, and they fail rows inl (0.92 LSB at tt) and pm_dac (45.8
+    deg at ff) in design runs.
+
+54. **Fault patch left behind.** The conversion cascode's line changed with
+    the column select, and the mirror fault's patch no longer applied.
+    Every patch is now checked with patch --dry-run after a change to the
+    file it patches.
