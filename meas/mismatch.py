@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from runlog import figure
+from runlog import figure, read_log
 from transitions import MeasureError
 
 SAMPLE = re.compile(r"^(?P<corner>[a-z]+)(?:_(?P<condition>.+?))?_sample_(?P<sample>\d+)$")
@@ -37,10 +37,19 @@ def samples(bench_folder, name):
         if not match:
             continue
         key = (match["corner"], match["condition"] or "")
-        found.setdefault(key, {})[int(match["sample"])] = figure(folder / "run.log", name)
+        found.setdefault(key, {})[int(match["sample"])] = run_figure(folder, name)
     if not found:
         raise MeasureError(f"{bench_folder}: no sample runs")
     return found
+
+
+def run_figure(folder, name):
+    """A figure of one run, from its deck's log or from its post script's log."""
+    logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").is_file() else [])
+    holding = [log for log in logs if name in read_log(log)]
+    if len(holding) != 1:
+        raise MeasureError(f"{folder}: {name} is printed in {len(holding)} of its logs")
+    return figure(holding[0], name)
 
 
 def sigma(values):

@@ -30,6 +30,15 @@ def test_samples_group_by_corner_and_condition(tmp_path):
                      ("tt", "mac_15"): {70001: 0.4}}
 
 
+def test_a_figure_of_the_post_script_is_read_from_its_log(tmp_path):
+    run(tmp_path / "tt_sample_1", "mir_rbl_mv", 600)
+    (tmp_path / "tt_sample_1" / "post.log").write_text("inl_lsb = 0.2\n")
+    assert mismatch.samples(tmp_path, "inl_lsb") == {("tt", ""): {1: 0.2}}
+    (tmp_path / "tt_sample_1" / "run.log").write_text("inl_lsb = 0.3\n")
+    with pytest.raises(MeasureError):
+        mismatch.samples(tmp_path, "inl_lsb")
+
+
 def test_missing_folder_no_samples_or_garbled_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         mismatch.samples(tmp_path / "none", "inl_lsb")
