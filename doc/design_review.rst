@@ -312,7 +312,14 @@ every block but the row drivers from its extracted layout.
        and 16) at tt on 16 samples of another draw and writes the mismatch
        record.
      - Row convert_mismatch, MAC 15 and 16 in 16 samples: no code error, met.
-       Mismatch record of seed 7: see the mismatch record, with its seed and commit.
+       Mismatch record (``make mismatch SEED=7`` on commit f610538, 16 samples
+       of another draw): no sample misses. Worst INL 0.206 LSB (ss), test pin
+       1.05 %FS (ss), first transition 0.120 LSB, no code error at MAC 15 and
+       16, gain-error sigma 0.46 to 0.56 %. At the 0.79 % that an earlier
+       draw of 8 samples at ss gave, with the nominal INL at ss, about 1.7 in
+       10,000 dies would put t(15) more than 0.5 LSB out, against about 1 in
+       10 million at this draw's 0.56 %. The rows hold the gain sigma to
+       0.7 %, where about 2 in 100,000 dies would.
    * - R4-2
      - The start-up row ramps the supply in 200 ns, and the comparator's
        beta multiplier has a stable zero-current state.

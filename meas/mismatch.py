@@ -146,7 +146,7 @@ def record(run, seed, commit, nominal_inl):
               "3 Gain error and yield", "----------------------", "",
               "The column-to-DAC gain error at full scale moves t(15) by 15.5 times its",
               "value. The table gives its sigma over the samples at each corner and the",
-              "share of dies whose INL at t(15) would pass 0.5 LSB, taking the gain",
+              "share of dies whose INL at t(15) would exceed 0.5 LSB, taking the gain",
               "error as normal about zero on top of the nominal die's INL.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - Samples", "     - Gain-error sigma", "     - Nominal INL",
