@@ -68,14 +68,14 @@ crossings: views layout
 # ----------------------------------------------------------------------------
 
 SEED ?= 7
-# taken when make starts, so that the record names what was simulated
-RUN_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
 
+# make expands the whole recipe before its first line runs, so the commit is
+# the one that the benches simulate.
 mismatch: views layout
 	signoff sim $(SIGNOFF_CONFIG) inl testpin --corner tt,ss,ff --samples 16 --seed $(SEED) --out build/mismatch/corners > build/mismatch_corners.log
 	signoff sim $(SIGNOFF_CONFIG) first --corner tt --samples 16 --seed $(SEED) --out build/mismatch/first > build/mismatch_first.log
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt --samples 16 --seed $(SEED) --at mac=15,16 --out build/mismatch/convert > build/mismatch_convert.log
-	$(PYTHON) scripts/mismatch_record.py build/mismatch --seed $(SEED) --commit $(RUN_COMMIT) > build/mismatch.rst
+	$(PYTHON) scripts/mismatch_record.py build/mismatch --seed $(SEED) --commit $(shell git describe --always --dirty) > build/mismatch.rst
 	mv build/mismatch.rst doc/mismatch.rst
 
 # ----------------------------------------------------------------------------

@@ -207,7 +207,7 @@ def source(netlists, runs):
     drawn = sorted(cell for cell, extracted in runs[0].items() if extracted)
     schematic = sorted(cell for cell, extracted in runs[0].items() if not extracted)
     if netlist != "schematic" and schematic:
-        raise MeasureError(f"signoff says layout, but {', '.join(schematic)} came from schematics")
+        raise MeasureError(f"signoff says {netlist}, but {', '.join(schematic)} came from schematics")
     if not drawn:
         return "schematic"
     if not schematic:

@@ -69,7 +69,7 @@ def worst(values):
 
 
 def gain_yield_loss(sigma_pct, systematic_lsb, limit=0.5):
-    """Share of dies whose INL at t(15) passes the limit, from the gain sigma.
+    """Share of dies whose INL at t(15) exceeds the limit, from the gain sigma.
 
     t(15) moves by CODE times the column-to-DAC gain error, which is taken as
     normal about zero, on top of the nominal die's INL.
