@@ -68,8 +68,8 @@ def read_values(path):
     return rows
 
 
-def read_statuses(path):
-    """signoff's status of each row in table.md, keyed by the row's words."""
+def read_verdicts(path):
+    """The rows of signoff's table.md, each as {column: cell}, in its order."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -79,13 +79,18 @@ def read_statuses(path):
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     if "Row" not in header or "Status" not in header:
         raise MeasureError(f"{path}: no Row or Status column")
-    statuses = {}
+    verdicts = []
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != len(header):
             raise MeasureError(f"{path}: {len(cells)} cells in a row of {len(header)} columns")
-        statuses[cells[header.index("Row")]] = cells[header.index("Status")]
-    return statuses
+        verdicts.append(dict(zip(header, cells)))
+    return verdicts
+
+
+def read_statuses(path):
+    """signoff's status of each row in table.md, keyed by the row's words."""
+    return {verdict["Row"]: verdict["Status"] for verdict in read_verdicts(path)}
 
 
 def read_pending(path):

@@ -6,20 +6,23 @@ import math
 import re
 from pathlib import Path
 
+from characteristics import read_verdicts
 from runlog import figure, read_log
 from transitions import MeasureError
 
 SAMPLE = re.compile(r"^(?P<corner>[a-z]+)(?:_(?P<condition>.+?))?_sample_(?P<sample>\d+)$")
 
-# bench, figure, limit, unit, what the limit is
-CHECKS = [
-    ("inl", "inl_lsb", 0.5, "LSB", "INL over MAC 0 to 16"),
-    ("testpin", "error_pct_fs", 2.0, "%FS", "test-pin error"),
-    ("first", "error_lsb", 0.4, "LSB", "first-transition error"),
-    ("convert", "code_error", 0.0, "LSB", "code error"),
+# bench, figure, unit, what it is
+FIGURES = [
+    ("inl", "inl_lsb", "LSB", "INL over MAC 0 to 16"),
+    ("testpin", "error_pct_fs", "%FS", "test-pin error"),
+    ("first", "error_lsb", "LSB", "first-transition error"),
+    ("convert", "code_error", "LSB", "code error"),
 ]
+FOLDERS = {"inl": "corners", "testpin": "corners", "first": "first", "convert": "convert"}
 GAIN = ("inl", "gain_error_pct")
-CODE = 15.5     # transition t(15), where a gain error counts most
+CODE = 15.5         # transition t(15), where a gain error counts most
+INL_LIMIT = 0.5     # the specification's INL limit, in LSB
 
 
 # ----------------------------------------------------------------------------
@@ -68,7 +71,7 @@ def worst(values):
     return max(sorted(values.items()), key=lambda item: abs(item[1]))
 
 
-def gain_yield_loss(sigma_pct, systematic_lsb, limit=0.5):
+def gain_yield_loss(sigma_pct, systematic_lsb, limit=INL_LIMIT):
     """Share of dies whose INL at t(15) exceeds the limit, from the gain sigma.
 
     t(15) moves by CODE times the column-to-DAC gain error, which is taken as
@@ -89,8 +92,16 @@ def number(value):
     return f"{value:.4g}"
 
 
+def list_table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header, *lines]:
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" for cell in cells[1:]]
+    return out + [""]
+
+
 def record(run, seed, commit, nominal_inl):
-    """Lines of doc/mismatch.rst from the run folders under run.
+    """Lines of doc/mismatch.rst from the signoff sim runs under run.
 
     nominal_inl maps a corner to the nominal die's INL in LSB.
     """
@@ -113,51 +124,51 @@ def record(run, seed, commit, nominal_inl):
         "sign-off rows. Every figure is from transistor benches of the column with",
         "its drawn blocks extracted, as the column's configuration gives them.",
         "",
-        "2 Results",
-        "---------",
+        "2 Verdicts",
+        "----------",
         "",
-        "The table gives each bench's worst sample and how many samples miss the",
-        "specification's limit.",
+        "The table gives the verdict that ``signoff sim`` printed for every row that",
+        "the three runs judged, with its worst value over the nominal die and the",
+        "samples. The runs are inl and testpin at tt, ss and ff, first at tt, and",
+        "convert at MAC 15 and 16 at tt.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Figure",
-        "     - Corner",
-        "     - Condition",
-        "     - Samples",
-        "     - Worst",
-        "     - Worst sample",
-        "     - Limit",
-        "     - Misses",
     ]
-    folders = {"inl": "corners", "testpin": "corners", "first": "first", "convert": "convert"}
-    misses = 0
-    for bench, name, limit, unit, about in CHECKS:
-        found = samples(run / folders[bench] / "spec" / bench, name)
+    verdicts = []
+    for folder in sorted(set(FOLDERS.values())):
+        verdicts += read_verdicts(run / folder / "spec" / "table.md")
+    lines += list_table(["Row", "Worst", "Where", "Limit", "Status"],
+                        [[verdict["Row"], f"{verdict['Worst']} {verdict['Unit']}".strip(), verdict["Where"],
+                          f"{verdict['Limit']} {verdict['Unit']}".strip(), verdict["Status"]]
+                         for verdict in verdicts])
+    missed = [verdict["Row"] for verdict in verdicts if not verdict["Status"].startswith("met")]
+    lines += [f"{len(missed)} of {len(verdicts)} rows are not met." if missed else
+              f"All {len(verdicts)} rows are met.", ""]
+
+    lines += ["3 Worst samples", "---------------", "",
+              "The table gives each bench's worst sample at each corner and condition.", ""]
+    table = []
+    for bench, name, unit, about in FIGURES:
+        found = samples(run / FOLDERS[bench] / "spec" / bench, name)
         for (corner, condition), values in sorted(found.items()):
             sample, value = worst(values)
-            missed = sum(abs(item) > limit for item in values.values())
-            misses += missed
-            lines += [f"   * - {about}", f"     - {corner}", f"     - {condition.replace('_', ' = ') or 'none'}",
-                      f"     - {len(values)}", f"     - {number(abs(value))} {unit}", f"     - {sample}",
-                      f"     - at most {number(limit)} {unit}", f"     - {missed}"]
-    lines += ["", f"{misses} sample results miss their limit in all.", "",
-              "3 Gain error and yield", "----------------------", "",
+            table.append([about, corner, condition.replace("_", " = ") or "none", str(len(values)),
+                          f"{number(abs(value))} {unit}", str(sample)])
+    lines += list_table(["Figure", "Corner", "Condition", "Samples", "Worst", "Worst sample"], table)
+
+    lines += ["4 Gain error and yield", "----------------------", "",
               "The column-to-DAC gain error at full scale moves t(15) by 15.5 times its",
               "value. The table gives its sigma over the samples at each corner and the",
-              "share of dies whose INL at t(15) would exceed 0.5 LSB, taking the gain",
-              "error as normal about zero on top of the nominal die's INL.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Corner", "     - Samples", "     - Gain-error sigma", "     - Nominal INL",
-              "     - Dies over 0.5 LSB"]
-    gains = samples(run / "corners" / "spec" / GAIN[0], GAIN[1])
+              f"share of dies whose INL at t(15) would exceed {INL_LIMIT:g} LSB, taking the gain",
+              "error as normal about zero on top of the nominal die's INL.", ""]
+    table = []
+    gains = samples(run / FOLDERS[GAIN[0]] / "spec" / GAIN[0], GAIN[1])
     for (corner, condition), values in sorted(gains.items()):
         if corner not in nominal_inl:
             raise MeasureError(f"no nominal INL at {corner}")
         spread = sigma(values.values())
         loss = gain_yield_loss(spread, nominal_inl[corner])
-        lines += [f"   * - {corner}", f"     - {len(values)}", f"     - {number(spread)} %",
-                  f"     - {number(nominal_inl[corner])} LSB", f"     - {loss:.2g}"]
-    lines.append("")
+        table.append([corner, str(len(values)), f"{number(spread)} %", f"{number(nominal_inl[corner])} LSB",
+                      f"{loss:.2g}"])
+    lines += list_table(["Corner", "Samples", "Gain-error sigma", "Nominal INL",
+                         f"Dies over {INL_LIMIT:g} LSB"], table)
     return lines

@@ -5,12 +5,14 @@
 
 """Usage: crossings.py run FOLDER | crossings.py report FOLDER RST
 
-Figures are read from the lines that signoff sim prints for each bench
-("BENCH WHERE: name=value, ...") and held to the rows of the locked limits
-and of the project's configuration that name them."""
+Each crossing is one signoff sim run of the five benches, whose verdicts on
+the rows of the locked limits and of the project's configuration are taken
+from the spec/table.md that it writes."""
 
+import concurrent.futures
 import datetime
 import math
+import os
 import re
 import subprocess
 import sys
@@ -18,9 +20,19 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "meas"))
+
+from characteristics import read_config, read_verdicts  # noqa: E402
+from runlog import cells_of_run  # noqa: E402
+from transitions import MeasureError  # noqa: E402
+
 CONFIG = Path("signoff/rocmac.toml")
 LIMITS = Path("signoff/rocmac.limits.toml")
 BENCHES = ("loop", "inl", "unit", "comp_step", "first")
+
+# Figures whose rows hold mismatch samples, which the crossings do not run,
+# so they are printed without a verdict.
+UNJUDGED = (("first", "error_lsb", "LSB"),)
 
 # ----------------------------------------------------------------------------
 # crossings
@@ -71,23 +83,9 @@ def crossings():
 
 def passives_config(path):
     """signoff sim's --at sets only vdd, temp and deck parameters, so the two
-    passive crossings get corners of their own in a configuration that holds
-    the project's library, its drawn cells and the five benches, and no rows."""
-    config = tomllib.loads(CONFIG.read_text())
-    library = config["library"]
-    lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
-             'no_liberty = "crossing runs of the column benches"', "", "[library]",
-             f"cells = {_toml_list(library['cells'])}",
-             f'schematic = "{library["schematic"]}"', ""]
-    for cell in config.get("cell", []):
-        lines.append("[[cell]]")
-        lines += [f"{key} = {_toml_value(value)}" for key, value in cell.items()]
-        lines.append("")
-    for bench in config["bench"]:
-        if bench["name"] in BENCHES:
-            lines.append("[[bench]]")
-            lines += [f"{key} = {_toml_value(value)}" for key, value in bench.items()]
-            lines.append("")
+    passive crossings get corners of their own in a configuration that
+    includes the column's and adds them."""
+    lines = [f'include = "{CONFIG}"', ""]
     for crossing in crossings():
         if crossing.passives:
             lines += ["[[corner]]", f'name = "{crossing.name}"', f'process = "{crossing.process}"',
@@ -96,26 +94,21 @@ def passives_config(path):
     Path(path).write_text("\n".join(lines))
 
 
-def _toml_value(value):
-    if isinstance(value, str):
-        return f'"{value}"'
-    if isinstance(value, list):
-        return _toml_list(value)
-    return str(value).lower() if isinstance(value, bool) else str(value)
-
-
-def _toml_list(values):
-    return "[" + ", ".join(_toml_value(value) for value in values) + "]"
-
-
 def command(crossing, folder):
     out = str(Path(folder, crossing.name))
     if crossing.passives:
         return ["signoff", "sim", str(Path(folder, "passives.toml")), *BENCHES,
-                "--corner", crossing.name, "-j", "2", "--out", out]
+                "--corner", crossing.name, "--samples", "0", "-j", "2", "--out", out]
     return ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", crossing.corner,
             "--at", f"vdd={crossing.vdd}", "--at", f"temp={crossing.temp}",
             "--samples", "0", "-j", "2", "--out", out]
+
+
+def run_one(crossing, folder):
+    log = Path(folder, f"{crossing.name}.log")
+    print(f"crossing {crossing.name}", flush=True)
+    with log.open("w") as stream:
+        subprocess.run(command(crossing, folder), stdout=stream, stderr=subprocess.STDOUT, check=False)
 
 
 def run(folder):
@@ -123,12 +116,10 @@ def run(folder):
     folder.mkdir(parents=True, exist_ok=True)
     passives_config(folder / "passives.toml")
 
-    # One crossing at a time, each on two cores.
-    for crossing in crossings():
-        log = folder / f"{crossing.name}.log"
-        print(f"crossing {crossing.name}", flush=True)
-        with log.open("w") as stream:
-            subprocess.run(command(crossing, folder), stdout=stream, stderr=subprocess.STDOUT, check=False)
+    # Each crossing on two cores, as many at once as the cores allow.
+    workers = max(1, (os.cpu_count() or 2) // 2)
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        list(pool.map(lambda crossing: run_one(crossing, folder), crossings()))
 
 
 # ----------------------------------------------------------------------------
@@ -136,7 +127,7 @@ def run(folder):
 # ----------------------------------------------------------------------------
 
 class RecordError(ValueError):
-    """A log that cannot give the figures of a bench."""
+    """A run that cannot give its figures or its verdicts."""
 
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
@@ -187,91 +178,83 @@ def _figures(rest):
 
 
 # ----------------------------------------------------------------------------
-# rows
+# verdicts
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Row:
-    name: str
-    bench: str
-    figure: str
-    least: float | None
-    most: float | None
+class Verdict:
+    row: str
+    worst: str
     unit: str
-    source: str
-    stretch: bool = False
-    statistic: str = ""
+    limit: str
+    status: str
 
     @property
-    def limit(self):
-        if self.most is not None and self.least is not None:
-            return f"{self.least:g} to {self.most:g}"
-        if self.most is not None:
-            return f"at most {self.most:g}"
-        return f"at least {self.least:g}"
+    def met(self):
+        return self.status.startswith("met")
 
-    def meets(self, value):
-        if self.most is not None and value > self.most:
-            return False
-        if self.least is not None and value < self.least:
-            return False
-        return True
+    @property
+    def missed(self):
+        return self.status.startswith("missed")
 
 
-def read_rows(paths=((LIMITS, "locked"), (CONFIG, "project")), benches=BENCHES):
-    rows = []
-    for path, source in paths:
-        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
-            bench, _, figure = spec["figure"].partition(".")
-            if bench not in benches:
-                continue
-            if "max" not in spec and "min" not in spec:
-                raise RecordError(f"{path}: row {spec['name']} has no limit")
-            row = Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
-                      spec.get("unit", ""), source, spec.get("stretch", False),
-                      spec.get("statistic", ""))
-            same = [old for old in rows if (old.bench, old.figure, old.least, old.most)
-                    == (row.bench, row.figure, row.least, row.most)]
-            if not same:
-                rows.append(row)
-    return rows
+def read_rows(config=CONFIG, root="."):
+    """The configuration's rows, with those of its includes, keyed by the
+    words that signoff's table gives them."""
+    try:
+        _, rows = read_config(config, root)
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
+    return {row.get("about", row["name"]): row for row in rows}
+
+
+def read_verdicts_of(folder, rows):
+    """signoff sim's verdict of every row that one crossing's run judged."""
+    try:
+        table = read_verdicts(Path(folder) / "spec" / "table.md")
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
+    verdicts = {}
+    for line in table:
+        row = rows.get(line["Row"])
+        if row is None:
+            raise RecordError(f"{folder}: row {line['Row']!r} is not in the configuration")
+        verdicts[row["name"]] = Verdict(row["name"], line["Worst"], line["Unit"], line["Limit"], line["Status"])
+    return verdicts
+
+
+def netlists(folder):
+    """(extracted, schematic) cells of the first inl run under folder."""
+    for cells in sorted(Path(folder).glob("*/spec/inl/*/cells.spice")):
+        found = cells_of_run(cells.parent)
+        return (sorted(cell for cell, drawn in found.items() if drawn),
+                sorted(cell for cell, drawn in found.items() if not drawn))
+    raise RecordError(f"{folder}: no inl run")
 
 
 # ----------------------------------------------------------------------------
 # record
 # ----------------------------------------------------------------------------
 
-def judge(figures, rows):
-    """One entry a row: (row, value or None, verdict), where the verdict is
-    met, missed, or a reason that the figure is missing."""
-    results = []
-    for row in rows:
-        if row.statistic:
-            continue
-        bench = figures[row.bench]
-        if isinstance(bench, RecordError):
-            results.append((row, None, f"run failed ({bench})"))
-        elif row.figure not in bench:
-            results.append((row, None, f"{row.figure} not printed"))
-        else:
-            value = bench[row.figure]
-            results.append((row, value, "met" if row.meets(value) else "missed"))
-    return results
+def _cell(verdict, stretch):
+    if verdict is None:
+        return "**no verdict**"
+    if verdict.missed:
+        return f"{verdict.worst} (stretch miss)" if stretch else f"**{verdict.worst} miss**"
+    return verdict.worst
 
 
-def _cell(value, verdict, row):
-    if value is None:
-        return "**no figure**"
-    text = f"{value:.4g}"
-    if verdict == "missed":
-        return f"**{text} miss**" if not row.stretch else f"{text} (stretch miss)"
-    return text
+def _figure(figures, bench, name):
+    found = figures[bench]
+    if isinstance(found, RecordError) or name not in found:
+        return None
+    return found[name]
 
 
 def report(folder, out):
     folder = Path(folder)
-    rows = read_rows()
-    taken = [row for row in rows if not row.statistic]
+    words = read_rows()
+    rows = {row["name"]: row for row in words.values()}
     records = []
     newest = 0.0
     for crossing in crossings():
@@ -281,25 +264,47 @@ def report(folder, out):
             figures = read_figures(log.read_text())
         else:
             figures = {bench: RecordError(f"{log}: no such file") for bench in BENCHES}
-        records.append((crossing, judge(figures, rows)))
+        try:
+            verdicts = read_verdicts_of(folder / crossing.name, words)
+        except RecordError as error:
+            verdicts = error
+        records.append((crossing, verdicts, figures))
     date = datetime.date.fromtimestamp(newest).isoformat() if newest else "never"
 
-    misses = []
-    failures = 0
-    for crossing, results in records:
-        for row, value, verdict in results:
-            if verdict == "met" or (verdict == "missed" and row.stretch):
-                continue
-            if value is None:
-                failures += 1
-                misses.append(f"{_where(crossing)}: {row.name} has no figure, {verdict}.")
-            else:
-                misses.append(f"{_where(crossing)}: {row.name} is {value:.4g} {row.unit}, "
-                              f"against {row.limit} {row.unit}.".replace(" ,", ","))
+    # every row that any crossing judged, in the order of signoff's table
+    taken = []
+    for _, verdicts, _ in records:
+        if not isinstance(verdicts, RecordError):
+            taken += [name for name in verdicts if name not in taken]
 
-    text = _document(records, taken, [row for row in rows if row.statistic], misses, date)
+    misses, failures = [], []
+    for crossing, verdicts, figures in records:
+        where = _where(crossing)
+        if isinstance(verdicts, RecordError):
+            failures.append(f"{where}: no verdicts, {verdicts}.")
+            verdicts = {}
+        for name in taken:
+            verdict = verdicts.get(name)
+            if verdict is None:
+                if verdicts:
+                    failures.append(f"{where}: {name} has no verdict.")
+            elif not (verdict.met or verdict.missed):
+                failures.append(f"{where}: {name} is {verdict.status}.")
+            elif verdict.missed and not rows[name].get("stretch"):
+                unit = f" {verdict.unit}" if verdict.unit else ""
+                misses.append(f"{where}: {name} is {verdict.worst}{unit}, against {verdict.limit}{unit}.")
+        for bench, name, _ in UNJUDGED:
+            if _figure(figures, bench, name) is None:
+                failures.append(f"{where}: {bench} printed no {name}.")
+
+    try:
+        drawn, schematic = netlists(folder)
+    except (RecordError, MeasureError) as error:
+        failures.append(f"the runs' cells are not known, {error}.")
+        drawn, schematic = [], []
+    text = _document(records, taken, rows, misses, failures, date, drawn, schematic)
     Path(out).write_text(text)
-    print(f"{out}: {len(records)} crossings, {len(misses)} misses")
+    print(f"{out}: {len(records)} crossings, {len(misses)} misses, {len(failures)} failures")
     return 1 if failures else 0
 
 
@@ -318,57 +323,76 @@ def _table(header, lines, widths):
     return out + [""]
 
 
-def _document(records, taken, skipped, misses, date):
+def _listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def _document(records, taken, rows, misses, failures, date, drawn, schematic):
     rule = ".. " + "=" * 76
     out = [rule, ".. crossings.rst   Block benches at the crossings of the ranges", rule, "",
            ".. Generated by scripts/crossings.py (make crossings). Do not edit.", "",
            "Crossings of the specification's ranges", "=" * 39, "",
-           f"The runs below were made on {date} with the core's extracted netlist and",
-           "the schematics of the other blocks, which carry estimated wire loads. The",
-           "document is generated by ``scripts/crossings.py``",
-           "through ``make crossings``, which reruns every crossing and writes it again.", "",
-           "1 Runs", "------", "",
-           "The shortest bench of each block (loop, inl, unit, comp_step and first) runs",
-           "once at every crossing of process, supply (1.62 and 1.98 V) and temperature",
-           "(-20 and 85 C) that is not a locked corner, and at the two corners of the",
-           "passives against the transistors. ``signoff sim`` takes the process and its",
-           "resistors and capacitors from the named corner (``--corner``) and sets supply",
-           "and temperature with ``--at``. It cannot set resistors and capacitors apart",
-           "from the process there, so the two passive crossings run from a configuration",
-           "that the script writes into the build folder, with those two corners, the",
-           "project's library, its drawn core and the five benches, and no rows. No",
-           "bench runs mismatch",
-           "samples, so the first bench gives the systematic first-transition error only.", "",
-           "The crossings are listed in the table below.", ""]
+           f"The runs below were made on {date}. The document is generated by",
+           "``scripts/crossings.py`` through ``make crossings``, which reruns every",
+           "crossing and writes it again."]
+    if drawn:
+        out += [f"The runs simulate {_listed(drawn)} from their extracted layouts"
+                + (f" and {_listed(schematic)} from schematics with estimated wire loads." if schematic else ".")]
+    out += ["", "1 Runs", "------", "",
+            "The shortest bench of each block (loop, inl, unit, comp_step and first) runs",
+            "once at every crossing of process, supply (1.62 and 1.98 V) and temperature",
+            "(-20 and 85 C) that is not a locked corner, and at the two corners of the",
+            "passives against the transistors. ``signoff sim`` takes the process and its",
+            "resistors and capacitors from the named corner (``--corner``) and sets supply",
+            "and temperature with ``--at``. It cannot set resistors and capacitors apart",
+            "from the process there, so the two passive crossings run from a configuration",
+            "that the script writes into the build folder, which includes the column's",
+            "and adds those two corners. No bench runs mismatch samples, so the rows over",
+            "samples give no verdict, and the first bench's systematic first-transition",
+            "error is printed without one.", "",
+            "The crossings are listed in the table below.", ""]
     lines = [[f"``{crossing.name}``", crossing.process, f"{crossing.vdd:g}", str(crossing.temp), crossing.resistors]
-             for crossing, _ in records]
+             for crossing, _, _ in records]
     out += _table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Resistors and capacitors"],
                   lines, [24, 12, 14, 18, 32])
 
     out += ["2 Rows", "------", "",
-            "Each figure is held to the row of the locked limits or of the project's",
-            "configuration that names it, at every crossing. The rows are listed in the",
-            "table below.", ""]
-    lines = [[row.name, f"{row.bench}.{row.figure}", f"{row.limit} {row.unit}".strip(),
-              row.source + (", stretch" if row.stretch else "")] for row in taken]
+            "Every verdict is the one that ``signoff sim`` printed for the row of the",
+            "locked limits or of the project's configuration at that crossing. The rows",
+            "that it judged are listed in the table below, with the limits of its table.", ""]
+    limits = {}
+    for _, verdicts, _ in records:
+        if not isinstance(verdicts, RecordError):
+            for name, verdict in verdicts.items():
+                limits.setdefault(name, f"{verdict.limit} {verdict.unit}".strip())
+    lines = [[name, rows[name]["figure"], limits[name],
+              ("locked" if rows[name]["locked"] else "project") + (", stretch" if rows[name].get("stretch") else "")]
+             for name in taken]
     out += _table(["Row", "Figure", "Limit", "Source"], lines, [24, 36, 22, 18])
-    if skipped:
-        names = ", ".join(row.name for row in skipped)
-        out += [f"The rows {names} are statistics over mismatch samples and are not taken here.", ""]
 
     out += ["3 Figures", "---------", "",
-            "The table below gives each crossing's figures. A miss is printed in bold.", ""]
-    header = ["Crossing", *[row.name for row in taken]]
-    lines = [[f"``{crossing.name}``", *[_cell(value, verdict, row) for row, value, verdict in results]]
-             for crossing, results in records]
-    out += _table(header, lines, [16] + [8] * len(taken))
+            "The table below gives each row's figure at every crossing, and the figures",
+            "printed without a verdict. A miss is printed in bold.", ""]
+    header = ["Crossing", *taken, *[f"{bench}.{name} ({unit}, no verdict)" for bench, name, unit in UNJUDGED]]
+    lines = []
+    for crossing, verdicts, figures in records:
+        found = {} if isinstance(verdicts, RecordError) else verdicts
+        cells = [_cell(found.get(name), rows[name].get("stretch")) for name in taken]
+        for bench, name, _ in UNJUDGED:
+            value = _figure(figures, bench, name)
+            cells.append("**no figure**" if value is None else f"{value:.4g}")
+        lines.append([f"``{crossing.name}``", *cells])
+    out += _table(header, lines, [16] + [8] * (len(header) - 1))
 
     out += ["4 Misses", "--------", ""]
     if misses:
         out += ["Every miss of these runs is listed below.", ""]
         out += [f"- {miss}" for miss in misses]
     else:
-        out += ["No figure misses its row at any crossing."]
+        out += ["No row is missed at any crossing."]
+    if failures:
+        out += ["", "The runs below gave no verdict or no figure, so the record is incomplete.", ""]
+        out += [f"- {failure}" for failure in failures]
     return "\n".join(out) + "\n"
 
 

@@ -50,6 +50,13 @@ def test_statuses_are_keyed_by_the_row_words():
     assert statuses["Unit current at rbl + 50 mV against rbl, cold corners"] == "missed on the schematic"
 
 
+def test_verdicts_keep_the_table_order_and_columns():
+    verdicts = table.read_verdicts(CASES / "table.md")
+    assert verdicts[0]["Row"] == "INL over MAC 0 to 16, untrimmed"
+    assert (verdicts[0]["Worst"], verdicts[0]["Where"], verdicts[0]["Limit"]) == ("0.045625", "fs", "at most 0.5")
+    assert verdicts[2]["Status"] == "missed on the schematic"
+
+
 def test_garbled_status_table_fails(tmp_path):
     path = tmp_path / "table.md"
     path.write_text((CASES / "table.md").read_text().replace("| LSB | fs |", "| LSB fs |"))

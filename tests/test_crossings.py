@@ -3,6 +3,7 @@
 # ============================================================================
 
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import crossings  # noqa: E402
-from crossings import RecordError, Row, judge, read_figures  # noqa: E402
+from crossings import RecordError, read_figures  # noqa: E402
 
 LOG = """\
 inl tt temp=-20.0 vdd=1.62: mir_rbl_mv=426.31, inl_lsb=0.016408, bl_shift_mv=1.508
@@ -61,57 +62,99 @@ def test_garbled_bench_fails(line):
 # verdicts
 # ----------------------------------------------------------------------------
 
-MOST = Row("inl", "inl", "inl_lsb", None, 0.5, "LSB", "locked")
-LEAST = Row("pm_mac0", "loop", "pm_mac0_deg", 55, None, "deg", "locked")
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+INL = "INL over MAC 0 to 16, untrimmed, column with the extracted core"
+PM = "Clamp loop phase margin at MAC 0, loaded with the extracted bitline"
+STRETCH = "INL at typical, column with the extracted core (stretch)"
 
 
-def test_limits_in_both_directions():
-    assert MOST.meets(0.49) and not MOST.meets(0.51)
-    assert LEAST.meets(56) and not LEAST.meets(54)
+def table(path, *lines):
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "table.md").write_text(HEADER + "".join(f"| {' | '.join(line)} |\n" for line in lines))
 
 
-def test_judge_marks_misses_and_failed_runs():
-    figures = {"inl": {"inl_lsb": 0.6}, "loop": RecordError("loop: no figures")}
-    results = judge(figures, [MOST, LEAST])
-    assert results[0] == (MOST, 0.6, "missed")
-    assert results[1][1] is None and results[1][2].startswith("run failed")
+def verdict_lines(inl="0.1", inl_status="met on the schematic", pm="80"):
+    return [(INL, "at most 0.5", inl, "LSB", "x", inl, inl, inl_status),
+            (STRETCH, "at most 0.25", inl, "LSB", "x", inl, inl, inl_status.replace("schematic", "schematic (stretch)")),
+            (PM, "at least 55", pm, "deg", "x", pm, pm, "met on the schematic")]
 
 
-def test_figure_not_printed_is_no_pass():
-    results = judge({"inl": {"bl_shift_mv": 1.0}}, [MOST])
-    assert results[0][1] is None and results[0][2] != "met"
+@pytest.fixture
+def project(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def test_rows_are_keyed_by_their_words_and_includes_are_locked(project):
+    rows = crossings.read_rows()
+    assert rows[INL]["name"] == "inl" and rows[INL]["locked"]
+    assert rows["DAC common drain minus rbl over words 0 to 23"]["locked"] is False
+
+
+def test_verdicts_are_signoffs_own(project, tmp_path):
+    table(tmp_path / "spec", *verdict_lines("0.7", "missed on the schematic"))
+    verdicts = crossings.read_verdicts_of(tmp_path, crossings.read_rows())
+    assert verdicts["inl"].missed and not verdicts["inl"].met
+    assert verdicts["inl"].worst == "0.7" and verdicts["inl"].limit == "at most 0.5"
+    assert verdicts["pm_mac0"].met
+
+
+def test_unknown_row_or_missing_table_fails(project, tmp_path):
+    with pytest.raises(RecordError):
+        crossings.read_verdicts_of(tmp_path, crossings.read_rows())
+    table(tmp_path / "spec", ("A row of another project", "at most 1", "0", "", "x", "0", "0", "met"))
+    with pytest.raises(RecordError):
+        crossings.read_verdicts_of(tmp_path, crossings.read_rows())
 
 
 # ----------------------------------------------------------------------------
 # record
 # ----------------------------------------------------------------------------
 
-@pytest.fixture
-def project(monkeypatch):
-    monkeypatch.setattr(crossings, "CONFIG", ROOT / "signoff/rocmac.toml")
-    monkeypatch.setattr(crossings, "LIMITS", ROOT / "signoff/rocmac.limits.toml")
-    monkeypatch.setattr(crossings, "read_rows", lambda: [MOST, LEAST])
-
-
-def test_missing_logs_fail(project, tmp_path):
-    out = tmp_path / "crossings.rst"
-    assert crossings.report(tmp_path, out) == 1
-    text = out.read_text()
-    assert "no such file" in text and "No figure misses" not in text
-
-
-def test_record_prints_every_miss(project, tmp_path):
+def crossing_runs(folder, missed="ff_1.62_85", without=None):
     for crossing in crossings.crossings():
-        inl = 0.7 if crossing.name == "ff_1.62_85" else 0.1
-        (tmp_path / f"{crossing.name}.log").write_text(
-            f"inl x: inl_lsb={inl}\nloop x: pm_mac0_deg=80\nunit x: iunit_ua=1\n"
-            f"comp_step x: release_mv=1\nfirst x: error_lsb=0.1\n")
+        lines = verdict_lines(*(("0.7", "missed on the schematic") if crossing.name == missed else ()))
+        if crossing.name == without:
+            lines = lines[:2]
+        table(folder / crossing.name / "spec", *lines)
+        (folder / f"{crossing.name}.log").write_text("first x: error_lsb=0.02, t0_lsb=0.48\n")
+    run = folder / "tt_1.62_-20" / "spec" / "inl" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* rocmac_core, extracted by Magic\n.subckt rocmac_core a\n.ends\n"
+                                     "* rwl_driver\n.subckt rwl_driver a\n.ends\n")
+
+
+def test_record_prints_every_miss_from_the_verdicts(project, tmp_path):
+    crossing_runs(tmp_path)
     out = tmp_path / "crossings.rst"
     assert crossings.report(tmp_path, out) == 0
     text = out.read_text()
-    assert text.count("miss**") == 1 and "**0.7 miss**" in text
+    assert text.count("miss**") == 1 and "**0.7 miss**" in text and "0.7 (stretch miss)" in text
     assert "ff at 1.62 V and 85 C: inl is 0.7 LSB, against at most 0.5 LSB." in text
+    assert "inl_tt is" not in text
+    assert "rocmac_core from their extracted layouts and rwl_driver from schematics" in text
     assert "Generated by scripts/crossings.py" in text
+
+
+def test_a_row_without_a_verdict_fails(project, tmp_path):
+    crossing_runs(tmp_path, without="ss_1.98_85")
+    out = tmp_path / "crossings.rst"
+    assert crossings.report(tmp_path, out) == 1
+    assert "ss at 1.98 V and 85 C: pm_mac0 has no verdict." in out.read_text()
+
+
+def test_missing_runs_fail(project, tmp_path):
+    out = tmp_path / "crossings.rst"
+    assert crossings.report(tmp_path, out) == 1
+    text = out.read_text()
+    assert "no such file" in text and "No row is missed" in text and "incomplete" in text
+
+
+def test_passive_crossings_add_corners_to_the_column(project, tmp_path):
+    path = tmp_path / "passives.toml"
+    crossings.passives_config(path)
+    config = tomllib.loads(path.read_text())
+    assert config["include"] == "signoff/rocmac.toml"
+    assert {corner["res"] for corner in config["corner"]} == {"low", "high"}
 
 
 def test_crossings_leave_out_the_locked_corners(project):

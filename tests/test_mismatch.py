@@ -79,7 +79,15 @@ def test_yield_loss_of_a_known_spread():
 # record
 # ----------------------------------------------------------------------------
 
-def test_record_counts_misses_and_needs_every_corner(tmp_path):
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def verdicts(folder, *lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "table.md").write_text(HEADER + "".join(f"| {line} |\n" for line in lines))
+
+
+def test_record_takes_signoffs_verdicts_and_needs_every_corner(tmp_path):
     for corner in ("tt", "ss"):
         for sample, (inl, gain, pin) in enumerate([(0.1, 0.5, 0.3), (0.6, -0.7, 2.5)], start=1):
             folder = tmp_path / "corners" / "spec" / "inl" / f"{corner}_sample_{sample}"
@@ -89,9 +97,21 @@ def test_record_counts_misses_and_needs_every_corner(tmp_path):
     for sample in (1, 2):
         run(tmp_path / "first" / "spec" / "first" / f"tt_sample_{sample}", "error_lsb", 0.1)
         run(tmp_path / "convert" / "spec" / "convert" / f"tt_mac_15_sample_{sample}", "code_error", sample - 1)
+    verdicts(tmp_path / "corners" / "spec",
+             "INL in every sample | at most 0.5 | 0.6 | LSB | ss sample 2 | 0.1 | 0.6 | missed on the schematic",
+             "Test pin in every sample | at most 2 | 2.5 | %FS | tt sample 2 | 0.3 | 2.5 | missed on the schematic")
+    verdicts(tmp_path / "first" / "spec",
+             "First transition | at most 0.4 | 0.1 | LSB | tt sample 1 | 0.1 | 0.1 | met on the schematic")
+    verdicts(tmp_path / "convert" / "spec",
+             "Code error | at most 0 | 1 | LSB | tt mac=15 sample 2 | 0 | 1 | missed on the schematic")
     text = "\n".join(mismatch.record(tmp_path, 7, "abc1234", {"tt": 0.05, "ss": 0.05}))
     assert "seed 7" in text and "abc1234" in text
-    assert "5 sample results miss their limit in all." in text
+    assert "3 of 4 rows are not met." in text
+    assert "     - at most 0.5 LSB\n     - missed on the schematic" in text
+    assert "     - 0.6 LSB\n     - 2" in text
     assert "mac = 15" in text
     with pytest.raises(MeasureError):
         mismatch.record(tmp_path, 7, "abc1234", {"tt": 0.05})
+    (tmp_path / "first" / "spec" / "table.md").unlink()
+    with pytest.raises(MeasureError):
+        mismatch.record(tmp_path, 7, "abc1234", {"tt": 0.05, "ss": 0.05})
