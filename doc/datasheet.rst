@@ -378,6 +378,13 @@ its effect on INL is 0.002 LSB. Because that row is missed, the column's
 sign-off ends in SIGNOFF OPEN, not SIGNOFF PASS, and the column is not signed
 off.
 
+The items column_change, vcasp_recovery, steer_stand_ins and
+comparator_compliance are findings of the design review that are repaired
+together with the array. The first three concern the change from one column
+to another on a shared node, which the single column never makes, because its
+sel is tied high. The last concerns power-up on a ramp of 1 ms, after which
+the column still converts right at every corner (row powerup_code).
+
 12 Regeneration
 ---------------
 

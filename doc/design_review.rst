@@ -312,8 +312,9 @@ every block but the row drivers from its extracted layout.
        and 16) at tt on 16 samples of another draw and writes the mismatch
        record.
      - Row convert_mismatch, MAC 15 and 16 in 16 samples: no code error, met.
-       Mismatch record (``make mismatch SEED=7`` on commit f610538, 16 samples
-       of another draw): no sample misses. Worst INL 0.206 LSB (ss), test pin
+       Mismatch record (``make mismatch SEED=7`` on commit 1364731, 16 samples
+       of another draw, the same figures as on commit f610538): every row
+       that ``signoff sim`` judged is met. Worst INL 0.206 LSB (ss), test pin
        1.05 %FS (ss), first transition 0.120 LSB, no code error at MAC 15 and
        16, gain-error sigma 0.46 to 0.56 %. At the 0.79 % that an earlier
        draw of 8 samples at ss gave, with the nominal INL at ss, about 1.7 in
@@ -414,7 +415,80 @@ and its sequencer, which are not built yet.
        replica in the steer bench with 3 (MAC + 1) units in the sink:
        402 to 873 mV (fs, MAC 16 worst), at least 0 mV, met.
 
-7 Noise in the budgets
+7 Review of the drawn blocks and the steering branch
+----------------------------------------------------
+
+The sixth review read the drawn mirror, park sink, DAC, comparator and latch
+and the mirror's steering branch, with the run folders of a clean-clone CI
+run of commit 4209cf3. It found the layout matching as section 8 of the
+architecture asks. R6-1 to R6-5 concern the column change, which only the
+array exercises, and are repaired together with the array of section 9 of
+the architecture. Until then each stands in the pending list, which CI
+prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R6-1
+     - The conversion current in the first trial after a parked mirror is
+       selected is 0.035 to 0.14 LSB from its settled value, against the
+       0.02 LSB that a column change may add, and no row holds it.
+     - serious
+     - A project row on the difference made by the swap at MAC 1, 15 and
+       16, every corner (with R6-2 and R6-3).
+     - Not repaired yet. Pending item column_change.
+   * - R6-2
+     - A swap or a tm entry dumps a cascode gate's charge on vcasp, which a
+       one-unit diode restores with a time constant near 0.5 us. No row
+       prints the mirror devices' margin (VSD 0.29 V at sf, MAC 16).
+     - serious
+     - A stiffer vcasp or a charge-neutral swap, and a row on the mirror
+       devices' VSD less VSDsat at every corner.
+     - Not repaired yet. Pending item vcasp_recovery.
+   * - R6-3
+     - The steer bench's conversion error averages the current while the
+       node slews, against an operating point, and measures the first
+       trial only.
+     - major
+     - Two runs of one deck, with the swap and with sel held, compared at
+       each of the five decisions on the SAR's own words.
+     - Not repaired yet. Pending item column_change.
+   * - R6-4
+     - The steer bench stands in the outgoing column and the other parked
+       columns with ideal current sources.
+     - serious
+     - The array bench with four real cores and mirrors, and a second
+       extracted mirror on a transistor source in the steer bench.
+     - Not repaired yet. Pending item steer_stand_ins.
+   * - R6-5
+     - On the 1 ms ramp the comparator's current settles only near 1.55 V
+       at ss and fs, so one of its devices is within 60 to 80 mV of
+       compliance at 1.62 V.
+     - major
+     - The device is found and given margin, and a row holds the bias
+       core's current at 1.55 V within 10 % of its value at 1.62 V.
+     - Not repaired yet. Pending item comparator_compliance.
+   * - R6-6
+     - A backup of the core script left by patch was committed.
+     - minor
+     - Removed, and patch backups are ignored.
+     - The tree.
+   * - R6-7
+     - The README's CI time was taken on a loaded machine, and the crossing
+       and mismatch records judged figures against copies of the limits.
+     - minor
+     - CI is timed with nothing else running. Both records now print the
+       verdicts that ``signoff sim`` writes in its table, and hold no limit
+       of their own.
+     - RUN_R6_7
+
+8 Noise in the budgets
 ----------------------
 
 The decision noise enters the first-transition and INL budgets of the

@@ -255,6 +255,10 @@ def write_characteristics(column, core, name):
     if not open_items:
         text.append("Every row of the run is met.")
     text += [f"* {table.open_item(line)}" for line in open_items]
+
+    # the project's own items, which name no row of the run
+    text += [f"* ``{key}`` is open. The pending list gives {reason}." for key, reason in pending.items()
+             if ":" not in key]
     write(OUT / "open.rst", text)
 
 
