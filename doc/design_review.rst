@@ -282,9 +282,15 @@ ran single benches in a copy. The table below keeps its findings.
      - minor
      - ``make crossings`` runs loop, inl, unit, comp_step and first at 18
        crossings and writes Crossings of the specification's ranges.
-     - Run of 2026-12-25: every locked row met at every crossing, pm_mirror
-       at least 60.6 deg (ff, 1.98 V, -20 C). unit_drain misses 0.3 % at
-       every crossing at -20 C (0.309 to 0.337 %), as at the cold corners.
+     - Run of 2026-12-25 on commit c635347, every drawn block extracted,
+       with the verdicts of ``signoff sim``: every locked row met at every
+       crossing, pm_mirror at least 62.4 deg (ff, 1.98 V, -20 C).
+       unit_drain and unit_drain_cold miss 0.3 % at every crossing at -20 C
+       (0.309 to 0.337 %), as at the cold corners. The first bench's
+       systematic first-transition error reaches 0.148 LSB (ss, 1.98 V,
+       85 C), against 0.098 LSB there when the core alone was drawn. That is
+       above the 0.09 LSB that section 5.3 of the architecture gives the
+       systematic terms, and far inside the row's 0.4 LSB.
 
 5 Review of the finished column
 -------------------------------

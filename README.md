@@ -161,8 +161,8 @@ Two commands build and check everything from source:
 | `make layout` | draws every block that has a script in `layout/` into `build/layout/BLOCK.gds`; `make picture` also renders `doc/BLOCK.png` |
 | `make model` | runs the model bench at tt: the block runs, the column's INL sweep and the model in Icarus; about 80 s on one core |
 | `make sar` | runs the controller's self-checking bench and its reset test in Icarus and prints `failures` and `unknown_outputs`; a few seconds |
-| `make mismatch SEED=7` | runs inl and testpin at tt, ss and ff and first and convert (MAC 15 and 16) at tt on 16 samples of another draw, and writes `doc/mismatch.rst`; outside CI, about 40 minutes on 8 cores |
-| `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst`; outside CI, about ten minutes on two cores |
+| `make mismatch SEED=7` | runs inl and testpin at tt, ss and ff and first and convert (MAC 15 and 16) at tt on 16 samples of another draw, and writes `doc/mismatch.rst` with the verdicts that `signoff sim` prints; outside CI, 712 s on 8 cores (commit 1364731) |
+| `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst` with the verdicts that `signoff sim` prints; outside CI, 222 s on 8 cores (commit c635347), two cores a crossing |
 | `make flow` | places and routes the SAR controller with the kit's stock OpenROAD flow in `build/flow/` and prints its worst setup and hold slack and its route violations; about 80 s on two cores |
 | `make datasheet RUN_NAME="signoff run of commit abc1234"` | installs matplotlib at its pinned version, then draws the plots and writes the tables of `doc/datasheet.rst` into `doc/datasheet/` from the run in `build/signoff/rocmac` and `build/signoff/rocmac_core` (another with `RUN=`), named as given |
 
