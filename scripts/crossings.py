@@ -283,6 +283,8 @@ def report(folder, out):
         if isinstance(verdicts, RecordError):
             failures.append(f"{where}: no verdicts, {verdicts}.")
             verdicts = {}
+        elif not verdicts:
+            failures.append(f"{where}: signoff's table holds no row.")
         for name in taken:
             verdict = verdicts.get(name)
             if verdict is None:

@@ -142,6 +142,14 @@ def test_a_row_without_a_verdict_fails(project, tmp_path):
     assert "ss at 1.98 V and 85 C: pm_mac0 has no verdict." in out.read_text()
 
 
+def test_a_table_without_rows_fails(project, tmp_path):
+    crossing_runs(tmp_path, without="ss_1.98_85")
+    table(tmp_path / "ss_1.98_85" / "spec")
+    out = tmp_path / "crossings.rst"
+    assert crossings.report(tmp_path, out) == 1
+    assert "ss at 1.98 V and 85 C: signoff's table holds no row." in out.read_text()
+
+
 def test_missing_runs_fail(project, tmp_path):
     out = tmp_path / "crossings.rst"
     assert crossings.report(tmp_path, out) == 1
