@@ -351,11 +351,11 @@ timing, noise or settling of its own.
 9 CI time
 ---------
 
-The whole of ``.ci/run`` on a clean clone of commit ac01d23, with an empty
-HOME, took 3404 s of wall time on 8 cores and ended with exit 0. The column's
-benches took about 405 core-minutes, so a 2-core machine would need more than
-the 120 minutes that CI has. The core time of each bench is listed in the
-README.
+The whole of ``.ci/run`` on a clean clone of commit 2cf0605, with an empty
+HOME, took 1233 s of wall time on an 8-core machine that ran nothing else and
+ended with exit 0. Its processes used 8856 core-seconds, so a 2-core machine
+would need about 75 minutes, inside the 120 minutes that CI has. The core time
+of each bench is listed in the README.
 
 10 Plots
 --------

@@ -21,7 +21,8 @@ sections 5 and 6 are from ``.ci/run`` on a clean clone of commit ac01d23
 (8 cores, empty HOME), in which every block but the row drivers comes from
 its extracted layout: the core, the mirror, the park sink, the DAC, the
 comparator and the latch. Figures marked as design runs are from single
-benches run outside those whole runs.
+benches run outside those whole runs. Section 7 names the run of each
+result.
 
 2 First review
 --------------
@@ -448,7 +449,8 @@ prints.
      - serious
      - A project row on the difference made by the swap at MAC 1, 15 and
        16, every corner (with R6-2 and R6-3).
-     - Not repaired yet. Pending item column_change.
+     - Not repaired yet. Pending item column_change. CI run of commit
+       2cf0605: 0.035 to 0.143 LSB (sf, MAC 16).
    * - R6-2
      - A swap or a tm entry dumps a cascode gate's charge on vcasp, which a
        one-unit diode restores with a time constant near 0.5 us. No row
@@ -492,7 +494,11 @@ prints.
      - CI is timed with nothing else running. Both records now print the
        verdicts that ``signoff sim`` writes in its table, and hold no limit
        of their own.
-     - RUN_R6_7
+     - CI on a clean clone of commit 2cf0605 with nothing else running:
+       1233 s of wall time on 8 cores, 8856 core-seconds, exit 0, within
+       the 30 minutes. The crossing record (commit c635347) and the
+       mismatch record (commit 1364731) print the verdicts of ``signoff
+       sim``.
 
 8 Noise in the budgets
 ----------------------

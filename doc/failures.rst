@@ -375,3 +375,17 @@ Drawn blocks
     the column select, and the mirror fault's patch no longer applied.
     Every patch is now checked with patch --dry-run after a change to the
     file it patches.
+
+55. **CI time read on a loaded machine.** The CI run of commit ac01d23 took
+    3404 s, and its decks' 2.8 to 3.2 times longer runs were put down to the
+    extracted blocks. The machine was running other work. On an idle 8-core
+    machine the CI of commit 2cf0605 took 1233 s, and a convert run takes
+    27 s, as it did with the core alone drawn. CI is now timed with nothing
+    else running, and benches are compared by core-seconds.
+
+56. **Records that judged their own figures.** The crossing and mismatch
+    records held copies of the limits and judged the figures again, beside
+    the verdicts that signoff sim already prints, and make mismatch stopped
+    before its record when a row was missed. Both records now take the
+    verdicts from the table that signoff sim writes, and make mismatch
+    writes its record whatever the verdicts.

@@ -62,7 +62,7 @@ The block runs and the parameters that each gives are listed below.
 
 ## 2 Results
 
-The tables below are signoff's `spec/table.md` from the `signoff run` of every configuration inside `.ci/run` on a clean clone of commit ac01d23 (2026-12-25, 8 cores, empty HOME). Every block but the row drivers is drawn by its script in `layout/`, passes DRC and LVS in its own configuration, and is simulated from its extracted layout in every bench that includes it: the core, the mirror, the park sink, the DAC, the comparator and the latch. The row drivers stay schematic with estimated wire loads, and so do the wires between blocks, which is why signoff marks most of the column's rows "on the schematic". The rows model_agreement and gain_sigma come from the real-number model, whose parameters are taken from block runs on the extracted layout. The SAR rows come from the controller's RTL in Icarus and from its netlist as routed by the OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same rows with their least, typical and greatest values and their sources.
+The tables below are signoff's `spec/table.md` from the `signoff run` of every configuration inside `.ci/run` on a clean clone of commit 2cf0605 (2026-12-25, 8 cores, empty HOME). Every block but the row drivers is drawn by its script in `layout/`, passes DRC and LVS in its own configuration, and is simulated from its extracted layout in every bench that includes it: the core, the mirror, the park sink, the DAC, the comparator and the latch. The row drivers stay schematic with estimated wire loads, and so do the wires between blocks, which is why signoff marks most of the column's rows "on the schematic". The rows model_agreement and gain_sigma come from the real-number model, whose parameters are taken from block runs on the extracted layout. The SAR rows come from the controller's RTL in Icarus and from its netlist as routed by the OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same rows with their least, typical and greatest values and their sources.
 
 Each drawn block's own configuration ended in SIGNOFF PASS (drc, lvs, pex, its row, and the planted layout faults of the core and the mirror). Their rows are listed below, one table a configuration.
 
@@ -142,7 +142,7 @@ The column's configuration ended in SIGNOFF OPEN, with 44 of 45 items of the spe
 | Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.68218 | %FS | tt sample 8 | 0.069409 | 0.68218 | met on the schematic |
 | Code error at MAC 15 and 16 in every one of 16 fixed-seed mismatch samples | at most 0 | 0 | LSB | tt mac=15 sample 1 | 0 | 0 | met on the schematic |
 
-Rows that are not met stand in `signoff/pending`, which CI prints, and every part of the specification is built. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). Three attempts at it are kept in `doc/attempts/` and described in the design failures (entry 39), and the row carries them as out of reach.
+Rows that are not met stand in `signoff/pending`, which CI prints, and every part of the specification is built. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). Three attempts at it are kept in `doc/attempts/` and described in the design failures (entry 39), and the row carries them as out of reach. The pending list also holds four findings of the design review (column_change, vcasp_recovery, steer_stand_ins and comparator_compliance), which are repaired together with the array. Three of them concern a change of column on a shared node, which the single column never makes because its sel is tied high.
 
 The drawn blocks are shown below, each rendered from its GDS by `make picture`.
 
@@ -172,60 +172,60 @@ Two commands build and check everything from source:
 
 ## 4 CI time
 
-The tables below give the time of each bench in `.ci/run` on a clean clone of commit ac01d23 with an empty HOME and CI=true, on 8 cores (`scripts/bench_times.py`). It ended with exit 0, SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for the column, in 3404 s of wall time. That is over the 30 minutes that CI aims at, though well inside its 120 minutes. Every deck and the model bench run on one thread, and the flow (sar_flow) on two. The column's benches took about 405 core-minutes, which would be about three and a half hours on a 2-core machine, past CI's limit there. Against the run of the core alone drawn (117 core-minutes), the extracted mirror, DAC and comparator make each column bench, DC sweeps included, 2.8 to 3.2 times slower (convert 77 s a run against 27 s), the first-transition bisection runs twice the trials, and the new benches (powerup, steer, tm_entry) and the 8 more convert_mismatch samples add about 55 core-minutes. The figures of section 2 come from the same run.
+The tables below give the time of each bench in `.ci/run` on a clean clone of commit 2cf0605 with an empty HOME and CI=true, on an 8-core machine that ran nothing else (`scripts/bench_times.py`). It ended with exit 0, SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for the column, in 1233 s of wall time, within the 30 minutes that CI aims at. Its processes used 8856 core-seconds of user and system time, 8457 of them in the column's benches, so a 2-core machine would need about 75 minutes, inside CI's 120. Every deck and the model bench run on one thread, and the flow (sar_flow) on two. Against the CI run of commit b5063f3, when the core alone was drawn (117 core-minutes), the column's benches take 141 core-minutes. A convert run takes about 27 s in both, so the extracted blocks cost little, and the first-transition bisection's doubled trials and the newer benches (powerup, steer, tm_entry) add the rest. Bench times depend on what else the machine runs: the same CI on commit ac01d23, on a machine that was running other work, took 3404 s, and its decks took 2.8 to 3.2 times as long a run. The figures of section 2 come from the run of commit 2cf0605.
 
 rocmac_core:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| core_shift | 5 | 8 | 1.6 |
-| all | 5 | 8 | |
+| core_shift | 5 | 4 | 0.9 |
+| all | 5 | 4 | |
 
 rocmac_mirror:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| mirror_testpin | 5 | 104 | 20.8 |
-| all | 5 | 104 | |
+| mirror_testpin | 5 | 53 | 10.5 |
+| all | 5 | 53 | |
 
 rocmac_dac:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| dac_loop | 5 | 12 | 2.5 |
-| all | 5 | 12 | |
+| dac_loop | 5 | 7 | 1.4 |
+| all | 5 | 7 | |
 
 rocmac_compare:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| compare_step | 5 | 52 | 10.4 |
-| all | 5 | 52 | |
+| compare_step | 5 | 34 | 6.9 |
+| all | 5 | 34 | |
 
 rocmac:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| comp_step | 5 | 38 | 7.7 |
-| convert | 103 | 7972 | 77.4 |
-| convert_late | 20 | 1383 | 69.2 |
-| first | 80 | 5588 | 69.8 |
-| headroom | 2 | 3 | 1.4 |
-| inl | 21 | 2640 | 125.7 |
-| loop | 5 | 129 | 25.8 |
-| model | 1 | 233 | 232.8 |
-| noise | 5 | 230 | 46.0 |
-| power | 1 | 189 | 189.4 |
-| powerup | 15 | 1650 | 110.0 |
-| sar_flow | 1 | 132 | 131.6 |
-| sar_sim | 1 | 2 | 2.3 |
-| startup | 5 | 740 | 148.1 |
-| startup_mixed | 5 | 748 | 149.5 |
-| steer | 10 | 264 | 26.4 |
-| testpin | 21 | 2243 | 106.8 |
-| tm_entry | 10 | 82 | 8.2 |
-| unit | 34 | 25 | 0.7 |
-| all | 345 | 24291 | |
+| comp_step | 5 | 30 | 6.0 |
+| convert | 103 | 2818 | 27.4 |
+| convert_late | 20 | 552 | 27.6 |
+| first | 80 | 1841 | 23.0 |
+| headroom | 2 | 2 | 0.9 |
+| inl | 21 | 814 | 38.8 |
+| loop | 5 | 51 | 10.2 |
+| model | 1 | 93 | 93.5 |
+| noise | 5 | 99 | 19.8 |
+| power | 1 | 102 | 102.3 |
+| powerup | 15 | 573 | 38.2 |
+| sar_flow | 1 | 65 | 64.8 |
+| sar_sim | 1 | 1 | 1.3 |
+| startup | 5 | 237 | 47.3 |
+| startup_mixed | 5 | 252 | 50.4 |
+| steer | 10 | 101 | 10.1 |
+| testpin | 21 | 782 | 37.2 |
+| tm_entry | 10 | 35 | 3.5 |
+| unit | 34 | 10 | 0.3 |
+| all | 345 | 8457 | |
 
 ## 5 Repository
 
