@@ -319,14 +319,19 @@ def open_item(item):
     return f"{sentence} The pending list gives {item.reason}."
 
 
-def list_table(lines):
-    text = [".. list-table::", "   :header-rows: 1", f"   :widths: {WIDTHS}", ""]
-    for cells in [HEADINGS] + [(f"``{item.name}``", item.about, item.condition, item.least, item.typical,
-                                item.greatest, item.limit, item.unit, item.source, item.result) for item in lines]:
-        cells = [escaped(cell) for cell in cells]
+def rst_table(rows, widths=None):
+    """Lines of an RST list-table whose first row is its header."""
+    text = [".. list-table::", "   :header-rows: 1"] + ([f"   :widths: {widths}"] if widths else []) + [""]
+    for cells in rows:
         text.append(f"   * - {cells[0]}")
         text += [f"     - {cell}" for cell in cells[1:]]
     return text
+
+
+def list_table(lines):
+    rows = [HEADINGS] + [(f"``{item.name}``", item.about, item.condition, item.least, item.typical,
+                          item.greatest, item.limit, item.unit, item.source, item.result) for item in lines]
+    return rst_table([[escaped(cell) for cell in cells] for cells in rows], WIDTHS)
 
 
 def escaped(cell):

@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from characteristics import read_verdicts
+from characteristics import read_verdicts, rst_table
 from runlog import figure, read_log
 from transitions import MeasureError
 
@@ -93,11 +93,7 @@ def number(value):
 
 
 def list_table(header, lines):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [header, *lines]:
-        out.append(f"   * - {cells[0]}")
-        out += [f"     - {cell}" for cell in cells[1:]]
-    return out + [""]
+    return rst_table([header, *lines]) + [""]
 
 
 def record(run, seed, commit, nominal_inl):

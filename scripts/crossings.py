@@ -22,7 +22,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "meas"))
 
-from characteristics import read_config, read_verdicts  # noqa: E402
+from characteristics import read_config, read_verdicts, rst_table  # noqa: E402
 from runlog import cells_of_run  # noqa: E402
 from transitions import MeasureError  # noqa: E402
 
@@ -318,11 +318,7 @@ def _where(crossing):
 
 
 def _table(header, lines, widths):
-    out = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for line in [header, *lines]:
-        out.append(f"   * - {line[0]}")
-        out += [f"     - {cell}" for cell in line[1:]]
-    return out + [""]
+    return rst_table([header, *lines], " ".join(map(str, widths))) + [""]
 
 
 def _listed(names):

@@ -221,3 +221,9 @@ def test_punctuation_cells_are_escaped():
     text = table.list_table([line])
     assert "     - \\%" in text and f"     - \\{table.NONE}" in text
     assert "     - at most 0.5" in text
+
+
+def test_rst_table_gives_widths_only_when_asked():
+    assert table.rst_table([["Row", "Value"], ["inl", "0.1"]]) == [
+        ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Value", "   * - inl", "     - 0.1"]
+    assert table.rst_table([["Row"]], "10")[2] == "   :widths: 10"
