@@ -13,12 +13,13 @@ export TMPDIR := /tmp
 all: views convert
 
 include rtl/rules.mk
+include rtl/seq_rules.mk
 
 # ----------------------------------------------------------------------------
 # build
 # ----------------------------------------------------------------------------
 
-views: sar_ctrl_views benches/lib/rows.spice benches/lib/sweep_rows.spice cells/rocmac_core.spice
+views: sar_ctrl_views seq_ctrl_views benches/lib/rows.spice benches/lib/sweep_rows.spice cells/rocmac_core.spice
 
 benches/lib/rows.spice: scripts/type_rows.py
 	$(PYTHON) scripts/type_rows.py

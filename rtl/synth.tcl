@@ -1,9 +1,11 @@
 # ============================================================================
-# synth.tcl   SAR controller mapped to sky130_fd_sc_hd cells
+# synth.tcl   Controller logic mapped to sky130_fd_sc_hd cells
 # ============================================================================
 
+# SYNTH_TOP names the module and its source rtl/TOP.sv (default sar_ctrl).
+set top     [expr {[info exists ::env(SYNTH_TOP)] ? $::env(SYNTH_TOP) : "sar_ctrl"}]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set output  build/rtl/sar_ctrl_cells
+set output  build/rtl/${top}_cells
 
 # Probe cells carry metal on every layer and lpflow cells need a second
 # supply, so neither may be picked by the mappers.
@@ -11,9 +13,9 @@ set avoid {-dont_use *probe* -dont_use *lpflow*}
 
 # elaborate
 yosys read_liberty -lib $liberty
-yosys read_slang --top sar_ctrl rtl/sar_ctrl.sv
-yosys hierarchy -check -top sar_ctrl
-yosys synth -top sar_ctrl -flatten
+yosys read_slang --top $top rtl/$top.sv
+yosys hierarchy -check -top $top
+yosys synth -top $top -flatten
 
 # map to kit cells
 yosys dfflibmap -liberty $liberty {*}$avoid
