@@ -94,10 +94,10 @@ xrx_wsigned  wsigned  vss vss vdd vdd wsigned_n  sky130_fd_sc_hd__inv_1
 * clk carries every flip-flop's clock pin, because that netlist has no clock tree.
 cfan_clk      clk      vss 266f
 cfan_rst_n    rst_n    vss 537f
-cfan_start    start    vss 1f
-cfan_cmp      cmp      vss 11f
+cfan_start    start    vss 4f
+cfan_cmp      cmp      vss 49f
 cfan_act62    act62    vss 2f
-cfan_act61    act61    vss 2f
+cfan_act61    act61    vss 3f
 cfan_act60    act60    vss 5f
 cfan_act58    act58    vss 2f
 cfan_act57    act57    vss 2f
@@ -107,45 +107,46 @@ cfan_act53    act53    vss 2f
 cfan_act52    act52    vss 5f
 cfan_act50    act50    vss 2f
 cfan_act49    act49    vss 2f
-cfan_act48    act48    vss 2f
+cfan_act48    act48    vss 5f
 cfan_act46    act46    vss 2f
-cfan_act45    act45    vss 2f
+cfan_act45    act45    vss 3f
 cfan_act44    act44    vss 5f
 cfan_act42    act42    vss 2f
-cfan_act41    act41    vss 2f
-cfan_act40    act40    vss 4f
+cfan_act41    act41    vss 3f
+cfan_act40    act40    vss 5f
 cfan_act38    act38    vss 2f
-cfan_act37    act37    vss 2f
+cfan_act37    act37    vss 3f
 cfan_act36    act36    vss 5f
 cfan_act34    act34    vss 2f
-cfan_act33    act33    vss 2f
+cfan_act33    act33    vss 3f
 cfan_act32    act32    vss 5f
 cfan_act30    act30    vss 2f
-cfan_act29    act29    vss 2f
-cfan_act28    act28    vss 4f
+cfan_act29    act29    vss 3f
+cfan_act28    act28    vss 5f
 cfan_act26    act26    vss 2f
-cfan_act25    act25    vss 2f
-cfan_act24    act24    vss 4f
+cfan_act25    act25    vss 3f
+cfan_act24    act24    vss 5f
 cfan_act22    act22    vss 2f
-cfan_act21    act21    vss 2f
-cfan_act20    act20    vss 4f
+cfan_act21    act21    vss 3f
+cfan_act20    act20    vss 5f
 cfan_act18    act18    vss 2f
-cfan_act17    act17    vss 2f
-cfan_act16    act16    vss 4f
+cfan_act17    act17    vss 3f
+cfan_act16    act16    vss 5f
+cfan_act15    act15    vss 1f
 cfan_act14    act14    vss 2f
-cfan_act13    act13    vss 2f
-cfan_act12    act12    vss 4f
+cfan_act13    act13    vss 3f
+cfan_act12    act12    vss 5f
 cfan_act10    act10    vss 2f
-cfan_act9     act9     vss 2f
+cfan_act9     act9     vss 3f
 cfan_act8     act8     vss 5f
 cfan_act6     act6     vss 2f
-cfan_act5     act5     vss 2f
-cfan_act4     act4     vss 4f
+cfan_act5     act5     vss 3f
+cfan_act4     act4     vss 5f
 cfan_act2     act2     vss 2f
 cfan_act1     act1     vss 2f
 cfan_act0     act0     vss 5f
-cfan_abits1   abits1   vss 138f
-cfan_abits0   abits0   vss 253f
+cfan_abits1   abits1   vss 132f
+cfan_abits0   abits0   vss 270f
 
 * logic
 * The receivers invert, so the model reads their outputs inverted back.

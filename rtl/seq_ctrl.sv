@@ -48,9 +48,18 @@ module seq_ctrl (
         assign rows[r] = held[r][3];
     end
 
+    // cmp settles only 2 ns before the edge. At a column's last trial the
+    // word's bit 0 is clear, so the doubled accumulator plus the word is even
+    // and cmp fills its bit 0 with no carry after it.
+    logic [7:0] doubled [4];
+
+    for (genvar c = 0; c < 4; c++) begin : column
+        assign doubled[c] = {acc[c][6:0], 1'b0} + 8'(dac);
+    end
+
     // column 3 with its last code added, for the results
     logic [7:0] last;
-    assign last = {acc[3][6:0], 1'b0} + 8'(decided);
+    assign last = {doubled[3][7:1], cmp};
 
     // ------------------------------------------------------------------------
     // weighted sum
@@ -58,13 +67,19 @@ module seq_ctrl (
 
     // Twelve bits hold both the unsigned sum (at most 3600) and the signed
     // one (-1920 to 1680). The signed sum is sign-extended to 16 bits.
+    // Both sums are prepared from registers, and cmp picks one.
     logic [11:0] partial;
+    logic [11:0] weighted_low;
+    logic [11:0] weighted_high;
     logic [11:0] weighted;
     logic [15:0] weighted_out;
 
-    assign partial      = 12'(acc[0]) + 12'({acc[1], 1'b0}) + 12'({acc[2], 2'b0});
-    assign weighted     = wsigned_held ? partial - 12'({last, 3'b0}) : partial + 12'({last, 3'b0});
-    assign weighted_out = {{4{wsigned_held & weighted[11]}}, weighted};
+    assign partial       = 12'(acc[0]) + 12'({acc[1], 1'b0}) + 12'({acc[2], 2'b0});
+    assign weighted_low  = wsigned_held ? partial - 12'({doubled[3], 3'b0})
+                                        : partial + 12'({doubled[3], 3'b0});
+    assign weighted_high = wsigned_held ? weighted_low - 12'd8 : weighted_low + 12'd8;
+    assign weighted      = cmp ? weighted_high : weighted_low;
+    assign weighted_out  = {{4{wsigned_held & weighted[11]}}, weighted};
 
     // ------------------------------------------------------------------------
     // sequence
@@ -116,7 +131,7 @@ module seq_ctrl (
                     end else begin
                         for (int c = 0; c < 4; c++)
                             if (sel[c])
-                                acc[c] <= {acc[c][6:0], 1'b0} + 8'(decided);
+                                acc[c] <= {doubled[c][7:1], cmp};
 
                         // The next column's first trial is set on this same
                         // edge, so no idle edge falls between columns.
