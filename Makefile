@@ -8,7 +8,7 @@ SIGNOFF_CONFIG := signoff/rocmac.toml
 BLOCK_CONFIGS  := signoff/rocmac_core.toml signoff/rocmac_mirror.toml signoff/rocmac_dac.toml signoff/rocmac_compare.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert model sar flow crossings mismatch datasheet check test signoff deps clean
+.PHONY: all views layout picture convert model sar seq flow seq_flow crossings mismatch datasheet check test signoff deps clean
 
 all: views convert
 
@@ -88,11 +88,21 @@ sar:
 	benches/sar/run.sh
 
 # ----------------------------------------------------------------------------
-# SAR controller through the stock OpenROAD flow
+# Icarus benches of the array sequencer
+# ----------------------------------------------------------------------------
+
+seq:
+	benches/seq/run.sh
+
+# ----------------------------------------------------------------------------
+# SAR controller and sequencer through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
 
 flow:
 	flow/run.sh
+
+seq_flow:
+	flow/run.sh seq_ctrl
 
 # ----------------------------------------------------------------------------
 # datasheet from a whole sign-off run, named on the command line:

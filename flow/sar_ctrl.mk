@@ -1,5 +1,5 @@
 # ============================================================================
-# config.mk   Stock OpenROAD flow settings of the SAR controller
+# sar_ctrl.mk   Stock OpenROAD flow settings of the SAR controller
 # ============================================================================
 
 SAR_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
