@@ -5,6 +5,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIG := signoff/rocmac.toml
+ARRAY_CONFIG   := signoff/rocmac_array.toml
 BLOCK_CONFIGS  := signoff/rocmac_core.toml signoff/rocmac_mirror.toml signoff/rocmac_dac.toml signoff/rocmac_compare.toml
 export TMPDIR := /tmp
 
@@ -125,10 +126,12 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks alone first, then the column with every drawn block extracted
+# The drawn blocks alone first, then the column with every drawn block
+# extracted, then the array
 signoff: views layout
 	@for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run $(ARRAY_CONFIG)
 
 check: test layout signoff
 
