@@ -389,3 +389,39 @@ Drawn blocks
     before its record when a row was missed. Both records now take the
     verdicts from the table that signoff sim writes, and make mismatch
     writes its record whatever the verdicts.
+
+Array sequencer
+---------------
+
+57. **Decision too late for the weighted sum.** The first sequencer added
+    column 3's last code and formed the weighted sum after cmp, in the same
+    period. cmp settles only 2 ns before the rising clkd, and the flow's
+    repair left result[11] 7.0 ns short of setup at the slow corner. At a
+    column's last trial the word's bit 0 is clear, so cmp now fills bit 0
+    of the accumulator with no carry, and it picks one of two weighted sums
+    prepared from registers. The worst setup slack is then positive.
+
+58. **Congested global routing.** On a 130 um die with a 120 um core at
+    0.6 placement density the flow stopped in global routing (GRT-0116).
+    The die is now 160 um with a 140 um core, and the flow routes with no
+    violation. Both changes, this one and entry 57, went into the same
+    flow run, so the smaller die was not tried with the new logic.
+
+59. **Supply read as a parameter.** In the cosimulation deck every output
+    of the sequencer stayed at 0 V and 202 bits differed. ngspice took the
+    node vdd of the 132-node instance for the parameter vdd and made a new
+    node named {vdd}, so the kit inverters had no supply. A subcircuit of
+    resistors shows it from the hundredth node of an instance on (99 ports
+    before vdd). The deck names its supply node supply.
+
+60. **Idle-edge check at the activation-bit change.** The first bench
+    looked for the next column's first word at every column's last
+    decision, and counted 1370 failures at the edge that ends an activation
+    bit, where the rows settle and the word is 0 by design. The check now
+    covers the changes from column 0 to 1, 1 to 2 and 2 to 3.
+
+61. **Arrays that Icarus does not take.** Icarus 13 refused a variable
+    index into a packed two-dimensional array on the left of an assignment,
+    and tasks with unpacked array ports. The sequencer keeps its held
+    activations and accumulators in unpacked arrays, and the bench passes
+    weights and results as flat vectors.

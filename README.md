@@ -60,6 +60,60 @@ The block runs and the parameters that each gives are listed below.
 | eight extracted DACs at words 0 to 16, mismatch on | dac_sigma, pooled from the groups' deviations weighted by their size |
 | extracted comparator and latch, bisection over strobes in the column's inl sweep | offset_ua, shared by the model and the transistors' INL |
 
+### 1.1 Array sequencer
+
+The sequencer (`rtl/seq_ctrl.sv`) runs the four-column array of section 9 of the architecture, in which four columns share one DAC, comparator and controller. It is synthesisable SystemVerilog clocked by clkd. For each activation bit, most significant first, it drives every row with that bit, waits two periods for the rows and vbias to settle, and then converts the four columns one after another with the SAR sequence of sar_ctrl. Exactly one column select is high at any time, so one mirror is on the shared node and three are parked. After each conversion the column's accumulator is doubled and the code is added, so a column's result for A-bit activations is the sum over b of 2^b times the MAC of bit b (0 to 240 for A = 4). In weighted-sum mode the four columns hold the bit slices of a 4-bit weight, and the result is the sum over c of 2^c times column c's result, with column 3 counted as -8 when wsigned is high.
+
+The ports are listed below. act, abits, wsum and wsigned are registered when start is taken, so a change during a sequence does not reach it.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | clkd, the conversion clock inverted and delayed by t_d |
+| rst_n | input | 1 | asynchronous reset, active low, to idle with sel[0] high and every other output low |
+| start | input | 1 | starts a sequence at a rising clkd while idle, and is ignored while a sequence runs |
+| cmp | input | 1 | latch decision, registered at each rising clkd |
+| act[15:0][3:0] | input | 64 | act[r][k] is bit k of row r's activation. A-bit activations use bits A-1 to 0 |
+| abits[1:0] | input | 2 | activation width less one |
+| wsum | input | 1 | weighted-sum mode |
+| wsigned | input | 1 | column 3 counted as -8 in the weighted sum |
+| rows[15:0] | output | 16 | the activation bit under conversion, to the row drivers, low while idle |
+| dac[4:0] | output | 5 | DAC word, 0 while idle and while the rows settle |
+| sel[3:0] | output | 4 | column selects, exactly one high, sel[0] while idle |
+| result[3:0][7:0] | output | 32 | result[c] is column c's result. In weighted-sum mode result[1:0] holds the sum as one 16-bit word: the 12-bit sum (0 to 3600) zero-extended when wsigned is low, the 12-bit two's complement sum (-1920 to 1680) sign-extended when wsigned is high, and result[3:2] is 0. Held until the next sequence ends |
+| done | output | 1 | high while the results are valid, from the end of a sequence until the next start is taken |
+
+The sequence is counted in rising clkd edges from the one that takes start (edge 0). Each activation bit takes a slot of 22 edges, given below for the first slot. The select changes only at the edge that registers a column's last decision, which also starts the node's reset, and the next column's first word is set on that same edge, so no idle edge falls between columns.
+
+| Edge | Action |
+|---|---|
+| 0 | inputs registered, rows set to the most significant activation bit, done falls |
+| 1 | rows and vbias settle |
+| 2 | first word of column 0 (01111) |
+| 3 to 6 | decisions of bits 4 to 1 of column 0, each with the next word |
+| 7, 12, 17 | last decision of columns 0, 1 and 2, the next column selected and its first word set |
+| 22 | last decision of column 3, and either the next activation bit on the rows with column 0 selected and word 0, or the results with done high |
+
+A sequence therefore takes 22 periods for each activation bit: 22, 44, 66 and 88 periods (2.2 to 8.8 us at 10 MHz) for 1- to 4-bit activations. cmp settles only 2 ns before the rising clkd, so it enters the accumulators as bit 0 only and picks one of two weighted sums prepared from registers.
+
+The real-number model of the array (`model/rocmac_array_model.sv`) is built from four instances of the column's model, which read the same plusargs. Each column has its own weights and its own draws of cells and mirror, column 0's DAC and comparator serve the whole array, and the node takes the current of every selected column. The sequencer's Icarus testbench (`benches/seq/`, `make seq`) runs every mode (abits 0 to 3, wsum and wsigned 0 and 1) on weights and activations from fixed seeds, on the nominal array against the exact MAC arithmetic and on four mismatched arrays against a successive-approximation search on the model's own currents. It also runs back-to-back sequences, a start while busy, a change of every registered input during a sequence, a reset in a sequence and a clock held high and low, each at chosen edges of 1- and 4-bit sequences. A monitor checks every output after every rising clkd, exactly one select, select changes only at a column's last decision and no idle edge between columns, and the bench counts the periods from start to done. It prints `failures`, and a reset test prints `unknown_outputs`. The bench runs the model at its default parameters (unit currents of 1 uA, and sigmas of 3 % a cell, 0.6 % a mirror and 3 % a DAC cell), not at values from block runs.
+
+ngspice's Icarus interface passes one 32-bit word for each port, so the cosimulation view goes through a wrapper (`rtl/seq_ctrl_cosim.sv`) that takes the activations as four 16-bit ports, one for each activation bit. `cells/seq_ctrl_cosim.spice` is typed out by `scripts/type_seq_cosim.py` with kit inverters as receivers and drivers and the Liberty pin loads of the synthesised netlist, and its pins follow that netlist (act63 to act0, where act(4r+k) is act[r][k], and result31 to result0). The deck `benches/seq_cosim.sp`, typed out by `scripts/type_seq_cosim_deck.py`, runs three sequences through it at tt with a behavioural stand-in for the comparator and a 50 MHz clock, and prints `bit_errors`, the output bits that differ from the exact MAC arithmetic. Between them the sequences set every activation, result and DAC bit high and low.
+
+The sequencer goes through the same OpenROAD flow as the SAR controller (`flow/run.sh seq_ctrl`, `make seq_flow`), on a 160 x 160 um die with the settings in `flow/seq_ctrl.mk` and the constraints in `flow/seq_ctrl.sdc`. The figures below come from the signoff run of `signoff/rocmac_array.toml` on commit cab2898.
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures of the Icarus bench (seq_sim) | 0 | at most 0 |
+| unknown outputs after reset (seq_sim) | 0 | at most 0 |
+| bit errors of the cosimulation at tt (seq_cosim) | 0 | at most 0 |
+| worst setup slack, slow and fast Liberty, 5 % derate (seq_flow) | 0.304 ns | at least 0 |
+| worst hold slack, slow and fast Liberty, 5 % derate (seq_flow) | 0.205 ns | at least 0 |
+| detailed-route violations (seq_flow) | 0 | at most 0 |
+
+The worst setup path ends at a result flip-flop at the slow corner and starts at cmp, whose 2 ns before the edge leave little for the select. The planted fault of the array's configuration, an accumulator doubled after the add instead of before, fails the sequencer's bench. The array's rows on transistors (array and array_tt) stand in the pending list, because the array is not built on transistors yet, so that configuration ends in SIGNOFF OPEN.
+
+That run took 360 core-seconds (seq_sim 23, seq_cosim 149, seq_flow 188). The SAR controller's flow was run again after its script learned to take the design, and gave the same figures as before (0.669 ns, 0.280 ns and no violation). Neither the whole CI nor the column's configuration was run again for the sequencer. The column's model is unchanged, and sar_bench still prints failures = 0 and unknown_outputs = 0.
+
 ## 2 Results
 
 The tables below are signoff's `spec/table.md` from the `signoff run` of every configuration inside `.ci/run` on a clean clone of commit 2cf0605 (2026-12-25, 8 cores, empty HOME). Every block but the row drivers is drawn by its script in `layout/`, passes DRC and LVS in its own configuration, and is simulated from its extracted layout in every bench that includes it: the core, the mirror, the park sink, the DAC, the comparator and the latch. The row drivers stay schematic with estimated wire loads, and so do the wires between blocks, which is why signoff marks most of the column's rows "on the schematic". The rows model_agreement and gain_sigma come from the real-number model, whose parameters are taken from block runs on the extracted layout. The SAR rows come from the controller's RTL in Icarus and from its netlist as routed by the OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same rows with their least, typical and greatest values and their sources.
@@ -156,14 +210,16 @@ Two commands build and check everything from source:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller's Icarus model and its kit-cell netlist, then converts every MAC value at tt on the whole column and prints MAC against code |
-| `make check` | installs pytest and matplotlib at the versions pinned in `requirements.txt`, runs the tests in `tests/`, draws every block, then `signoff run` on the drawn blocks' configurations (`rocmac_core`, `rocmac_mirror`, `rocmac_dac`, `rocmac_compare`) and on the column's (`rocmac`) |
+| `make` | builds the Icarus models and kit-cell netlists of the controller and the sequencer, then converts every MAC value at tt on the whole column and prints MAC against code |
+| `make check` | installs pytest and matplotlib at the versions pinned in `requirements.txt`, runs the tests in `tests/`, draws every block, then `signoff run` on the drawn blocks' configurations (`rocmac_core`, `rocmac_mirror`, `rocmac_dac`, `rocmac_compare`), on the column's (`rocmac`) and on the array's (`rocmac_array`) |
 | `make layout` | draws every block that has a script in `layout/` into `build/layout/BLOCK.gds`; `make picture` also renders `doc/BLOCK.png` |
 | `make model` | runs the model bench at tt: the block runs, the column's INL sweep and the model in Icarus; about 80 s on one core |
 | `make sar` | runs the controller's self-checking bench and its reset test in Icarus and prints `failures` and `unknown_outputs`; a few seconds |
+| `make seq` | runs the sequencer's self-checking bench and its reset test in Icarus and prints `failures` and `unknown_outputs`; about 23 s on one core |
 | `make mismatch SEED=7` | runs inl and testpin at tt, ss and ff and first and convert (MAC 15 and 16) at tt on 16 samples of another draw, and writes `doc/mismatch.rst` with the verdicts that `signoff sim` prints; outside CI, 712 s on 8 cores (commit 1364731) |
 | `make crossings` | runs the loop, inl, unit, comp_step and first benches at the crossings of supply, temperature and passives that the locked corners leave out, and writes `doc/crossings.rst` with the verdicts that `signoff sim` prints; outside CI, 222 s on 8 cores (commit c635347), two cores a crossing |
-| `make flow` | places and routes the SAR controller with the kit's stock OpenROAD flow in `build/flow/` and prints its worst setup and hold slack and its route violations; about 80 s on two cores |
+| `make flow` | places and routes the SAR controller with the kit's stock OpenROAD flow in `build/flow/sar_ctrl/` and prints its worst setup and hold slack and its route violations; about 80 s on two cores |
+| `make seq_flow` | does the same for the sequencer in `build/flow/seq_ctrl/`; about 3 minutes on two cores |
 | `make datasheet RUN_NAME="signoff run of commit abc1234"` | installs matplotlib at its pinned version, then draws the plots and writes the tables of `doc/datasheet.rst` into `doc/datasheet/` from the run in `build/signoff/rocmac` and `build/signoff/rocmac_core` (another with `RUN=`), named as given |
 
 `.ci/run` prints the open items, calls `make check` and prints the core time of each bench. The tools come with the machine image: ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic and netgen, KLayout, OpenROAD with the OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`. `make deps` installs pytest and matplotlib at the versions pinned in `requirements.txt`.
@@ -233,13 +289,13 @@ rocmac:
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the two levels above |
 | layout/ | one klayout.db script a drawn block, the primitives they share (`canvas.py`), and the script that renders a block's picture |
-| rtl/ | the SAR controller, its synthesis script and make rules |
-| flow/ | settings, constraints and run script of the controller's OpenROAD flow |
-| benches/ | ngspice decks, one a bench; `benches/lib/` holds the bench bias generator, shared stimulus and the power bench's copy of the column with a supply pin per block, `benches/model/` the model bench's block decks, `benches/sar/` the controller's Icarus testbenches |
-| model/ | the real-number model of the column and its Icarus bench |
+| rtl/ | the SAR controller, the array sequencer and its cosimulation wrapper, their synthesis script and make rules |
+| flow/ | settings, constraints and run script of the controller's and the sequencer's OpenROAD flows |
+| benches/ | ngspice decks, one a bench; `benches/lib/` holds the bench bias generator, shared stimulus and the power bench's copy of the column with a supply pin per block, `benches/model/` the model bench's block decks, `benches/sar/` the controller's Icarus testbenches, `benches/seq/` the sequencer's |
+| model/ | the real-number models of the column and of the four-column array, and the column's Icarus bench |
 | meas/ | Python measurement of the inl bench, the model's parameters and figures, the controller's flow reports, and the readers of run logs and run folders behind the datasheet |
 | tests/ | pytest tests of `meas/` and `scripts/crossings.py`, with their inputs in `tests/cases/`; `tests/faults/` holds the planted faults |
-| scripts/ | generators of the row stimulus, the sweeps, the levels and the controller's SPICE, the model bench, the crossing runs, the datasheet's plots and tables, and report helpers |
-| signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
+| scripts/ | generators of the row stimulus, the sweeps, the levels, the controller's SPICE, the sequencer's cosimulation view and deck, the model bench, the crossing runs, the datasheet's plots and tables, and report helpers |
+| signoff/ | the configurations, the locked limits (an unchanged copy) and the pending list |
 | doc/ | the datasheet (`doc/datasheet.rst`), design review, design failures, the crossing record, the mismatch record of another draw (`doc/mismatch.rst`) and the drawn blocks' pictures; `doc/attempts/` keeps the three attempts at row unit_drain_cold as patches |
 | doc/datasheet/ | the datasheet's plots and tables, generated by `make datasheet` |
