@@ -5,20 +5,22 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF_CONFIG := signoff/rocmac.toml
+ARRAY_CONFIG   := signoff/rocmac_array.toml
 BLOCK_CONFIGS  := signoff/rocmac_core.toml signoff/rocmac_mirror.toml signoff/rocmac_dac.toml signoff/rocmac_compare.toml
 export TMPDIR := /tmp
 
-.PHONY: all views layout picture convert model sar flow crossings mismatch datasheet check test signoff deps clean
+.PHONY: all views layout picture convert model sar seq flow seq_flow crossings mismatch datasheet check test signoff deps clean
 
 all: views convert
 
 include rtl/rules.mk
+include rtl/seq_rules.mk
 
 # ----------------------------------------------------------------------------
 # build
 # ----------------------------------------------------------------------------
 
-views: sar_ctrl_views benches/lib/rows.spice benches/lib/sweep_rows.spice cells/rocmac_core.spice
+views: sar_ctrl_views seq_ctrl_views benches/lib/rows.spice benches/lib/sweep_rows.spice cells/rocmac_core.spice
 
 benches/lib/rows.spice: scripts/type_rows.py
 	$(PYTHON) scripts/type_rows.py
@@ -87,11 +89,21 @@ sar:
 	benches/sar/run.sh
 
 # ----------------------------------------------------------------------------
-# SAR controller through the stock OpenROAD flow
+# Icarus benches of the array sequencer
+# ----------------------------------------------------------------------------
+
+seq:
+	benches/seq/run.sh
+
+# ----------------------------------------------------------------------------
+# SAR controller and sequencer through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
 
 flow:
 	flow/run.sh
+
+seq_flow:
+	flow/run.sh seq_ctrl
 
 # ----------------------------------------------------------------------------
 # datasheet from a whole sign-off run, named on the command line:
@@ -114,10 +126,12 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks alone first, then the column with every drawn block extracted
+# The drawn blocks alone first, then the column with every drawn block
+# extracted, then the array
 signoff: views layout
 	@for config in $(BLOCK_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run $(ARRAY_CONFIG)
 
 check: test layout signoff
 
