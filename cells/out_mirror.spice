@@ -106,16 +106,51 @@ xscp   gconv    sel   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=
 xspn   gpark    selb  vcasp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, passes the low vcasp
 xspp   gpark    selb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ long, turns off after the other turns on
 
-* cascode bias, one replica unit each
-* A select swap dumps a cascode gate's charge onto vcasp. Without this
-* capacitor vcasp jumps 350 mV, the input device leaves saturation and the
-* output current swings -50 to +20 % for 100 ns.
-xcvp   vcasp    vss             sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                       $ holds a swap's kick near 27 mV
-xbp    vcasp    vcasp vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ VSG 1.52 V at sf, leaves the input device 0.29 V at 17 units
-xbsw   vcasp    vdd   bu    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
-xbsr   bu       vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ unit device
-xbpn   vcasn    vcasp vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ copy of the bias diode, one unit
-xbn1   vcasn    vcasn bn    vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ copy of the sink cascode
-xbn2   bn       bn    vss   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ copy of the clamp's auxiliary device, puts tsk near rbl
+* cascode bias reference, two replica units
+* The 1/8 diode sets vcasp's level but drives no cascode gate, so a swap's
+* gate charge never reaches it. It has no capacitor of its own, so it
+* follows vbias as closely as the column's cells do.
+xbp    vcasp_ref  vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ VSG 1.52 V at sf, leaves the input device 0.29 V at 17 units
+xbsw0  vcasp_ref  vdd   bu0   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ read switch replica
+xbsr0  bu0        vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device, the diode's own
+xbsw1  vcasp_ref  vdd   bu1   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ read switch replica
+xbsr1  bu1        vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device, the level shift's
+
+* level shift: one follower VGS on top of the reference
+xbpr   vcasp_gate vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ copy of the diode, one unit
+xbnr   vcasp_gate vcasp_gate vcasp_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of one follower finger, same current and VSB
+
+* Follower, eight units. A plain source follower is used, not a flipped
+* one: the shunt device of an NMOS flipped follower would need a VGS above
+* vcasp plus a VDSsat, and vcasp reaches 0.59 V at ff, 1.98 V, 85 C. With
+* 8 units and 2 pF a swap's 25 mV kick is within 0.5 mV at the end of the
+* reset (design run, tt, sf and ff).
+xbf0   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
+xbf1   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
+xbf2   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
+xbf3   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
+xbf4   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
+xbf5   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
+xbf6   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
+xbf7   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
+
+* The follower's sinks have no switch replica, because vcasp is only
+* 0.10 V at sf, 1.62 V, -20 C.
+xbk0   vcasp      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device
+xbk1   vcasp      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device
+xbk2   vcasp      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device
+xbk3   vcasp      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device
+xbk4   vcasp      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device
+xbk5   vcasp      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device
+xbk6   vcasp      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device
+xbk7   vcasp      vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device
+
+* The capacitor takes a swap's gate charge while the follower is cut off.
+xcvp   vcasp      vss             sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                         $ holds a swap's kick near 25 mV
+
+* test sink's cascode bias, from the quiet reference
+xbpn   vcasn      vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ copy of the bias diode, one unit
+xbn1   vcasn      vcasn bn    vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ copy of the sink cascode
+xbn2   bn         bn    vss   vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ copy of the clamp's auxiliary device, puts tsk near rbl
 
 .ends out_mirror
