@@ -19,6 +19,12 @@ YF = 2.00          # follower row
 YM = 23.00         # small devices and cascodes
 YT = 33.00         # mirror row
 
+# The cascode bias band is drawn below all of the above, which is raised by
+# BAND. Its nets reach the rest on metal 1 risers at both ends.
+BAND   = 11.00
+YB     = 5.60
+BIAS_X0 = 2.50
+
 # follower row: 24 replica units and a dummy at each end
 UNIT_X0    = 2.00
 UNIT_PITCH = 5.90
@@ -58,8 +64,6 @@ NFETS = [
     ("xksb",  0.42, 0.30, "kb",     "vdd",   "tsk",      False),
     ("xkb1",  5.00, 5.00, "kb2",    "vbias", "kb",       False),
     ("xkb2",  5.00, 5.00, "vss",    "vbias", "kb2",      False),
-    ("xbsr",  5.00, 5.00, "vss",    "vbias", "bu",       False),
-    ("xbsw",  0.42, 0.30, "bu",     "vdd",   "vcasp",    False),
     ("xsoff", 0.42, 0.15, "vss",    "tmb",   "gsink",    False),
     ("xtmn",  0.42, 0.15, "vss",    "tm",    "tmb",      False),
     ("xten",  0.42, 0.15, "vcasp",  "tm",    "gtest",    False),
@@ -72,8 +76,8 @@ PTAP_X  = (1.40, 1.81)
 
 # small pfets left of the cascode row
 PFETS = [
-    ("xbp",   1.00, 8.00, "vdd",   "vcasp", "vcasp"),
-    ("xbpn",  1.00, 8.00, "vdd",   "vcasp", "vcasn"),
+    ("xbp",   1.00, 8.00, "vdd",   "vcasp_ref", "vcasp_ref"),
+    ("xbpn",  1.00, 8.00, "vdd",   "vcasp_ref", "vcasn"),
     ("xtmp",  0.42, 0.15, "vdd",   "tm",    "tmb"),
     ("xtoff", 0.42, 0.15, "vdd",   "tm",    "gtest"),
     ("xsen",  0.42, 0.15, "vcasn", "tmb",   "gsink"),
@@ -83,6 +87,24 @@ PFETS = [
 ]
 PFET_X0 = 64.60
 GAP     = 0.60
+
+# the level shift's pfet, right of the cascode row
+XBPR = ("xbpr", 1.00, 8.00, "vdd", "vcasp_ref", "vcasp_gate")
+XBPR_X = 131.50
+
+# Bias band from the left, as (name, w, l, left, gate, right). The replica
+# diode sits between the follower fingers.
+BIAS = (
+    [(f"xbk{n}", 5.00, 5.00, "vss", "vbias", "vcasp") for n in range(4)]
+    + [("xbsr0", 5.00, 5.00, "vss", "vbias", "bu0"),
+       ("xbsw0", 0.42, 0.30, "bu0", "vdd", "vcasp_ref")]
+    + [(f"xbf{n}", 2.00, 0.50, "vdd", "vcasp_gate", "vcasp") for n in range(4)]
+    + [("xbnr", 2.00, 0.50, "vcasp_ref", "vcasp_gate", "vcasp_gate")]
+    + [(f"xbf{n}", 2.00, 0.50, "vdd", "vcasp_gate", "vcasp") for n in range(4, 8)]
+    + [("xbsw1", 0.42, 0.30, "bu1", "vdd", "vcasp_ref"),
+       ("xbsr1", 5.00, 5.00, "vss", "vbias", "bu1")]
+    + [(f"xbk{n}", 5.00, 5.00, "vss", "vbias", "vcasp") for n in range(4, 8)]
+)
 
 # well and its tap columns
 NWELL     = (62.90, 163.70, YM - 1.45, YT + 10.50)
@@ -98,12 +120,25 @@ TRACKS = {
     "bottom": {"vbias": 1.15},
     "follower": {"vdd": 8.90, "fol": 9.50},
     "middle": {net: 10.20 + 0.50 * n for n, net in enumerate([
-        "vss", "vbias", "vdd", "ka2", "ka", "tsk", "kb", "kb2", "bu", "bn",
+        "vss", "vbias", "vdd", "ka2", "ka", "tsk", "kb", "kb2", "vcasp_ref", "bn",
         "gsink", "test_out", "vcasn", "tm", "tmb", "fol", "mir", "gtest",
         "sel", "selb", "gconv", "gpark", "vcasp", "conv", "park"])},
     "drains": {"din": 31.20, "dcv": 31.70, "dts": 32.20},
     "top": {"vdd": 43.80, "line": 44.40},
 }
+
+# vcasp_gate runs only right of the cascode row, where ka2's track is free
+TRACKS["middle"]["vcasp_gate"] = TRACKS["middle"]["ka2"]
+
+BAND_TRACKS = {"band": {net: 1.20 + 0.50 * n for n, net in enumerate([
+    "vss", "vbias", "vdd", "bu0", "bu1", "vcasp_ref", "vcasp_gate", "vcasp"])}}
+
+# Band risers, metal 1. vbias climbs right of the follower row's vss rail.
+BAND_RISERS = {"vss": 0.35, "vbias": 157.00, "vdd": 164.20,
+               "vcasp": 165.40, "vcasp_ref": 166.00, "vcasp_gate": 166.60}
+BAND_JOINS = {"vss": ("rail", None), "vbias": ("bottom", "vbias"), "vdd": ("follower", "vdd"),
+              "vcasp": ("middle", "vcasp"), "vcasp_ref": ("middle", "vcasp_ref"),
+              "vcasp_gate": ("middle", "vcasp_gate")}
 VSS_RAIL = (0.12, 0.69)
 TAP_ROW  = (0.20, 0.61)
 
@@ -119,13 +154,14 @@ CAP_MIR   = (38.00, 7.30, 74.00, 43.30)
 class Wiring:
     """Straps down or up to the metal 2 track of a net, and the spans of the tracks"""
 
-    def __init__(self, c):
+    def __init__(self, c, table=TRACKS):
         self.c = c
+        self.table = table
         self.points = {}
 
     def to_track(self, channel, net, x, y_end):
         """Metal 1 from y_end to the track of net, with a via on the track"""
-        y = TRACKS[channel][net]
+        y = self.table[channel][net]
         self.c.box("met1", x - 0.13, min(y, y_end) - 0.145, x + 0.13, max(y, y_end) + 0.145)
         self.c.via(x, y)
         self.points.setdefault((channel, net), []).append(x)
@@ -134,7 +170,7 @@ class Wiring:
         """Contact column of a device to its track"""
         cuts = device["cuts"]
         self.c.strap(x, cuts[0] - CUT / 2, cuts[-1] + CUT / 2, vias=False)
-        y_end = cuts[0] if TRACKS[channel][net] < cuts[0] else cuts[-1]
+        y_end = cuts[0] if self.table[channel][net] < cuts[0] else cuts[-1]
         self.to_track(channel, net, x, y_end)
 
     def gate(self, channel, net, device):
@@ -144,7 +180,7 @@ class Wiring:
 
     def tracks(self):
         for (channel, net), xs in self.points.items():
-            y = TRACKS[channel][net]
+            y = self.table[channel][net]
             x1, x2 = min(xs), max(xs)
             if net in RISERS:
                 x1, x2 = min(x1, RISERS[net]), max(x2, RISERS[net])
@@ -249,6 +285,14 @@ def small_fets(c, wires):
         x += 0.58 + l + GAP
     assert x < CASCODE_X0
 
+    name, w, l, left, gate, right = XBPR
+    assert XBPR_X > CASCODE_X0 + len(CASCODE_PLAN) * CASCODE_PITCH
+    device = c.mos(XBPR_X, YM, w, l, pad="bottom")
+    wires.strap("middle", left, device["left"], device)
+    wires.strap("middle", right, device["right"], device)
+    wires.gate("middle", gate, device)
+    c.mcon(device["left"], WELL_ROWS[0])
+
 
 def cascode_row(c, wires):
     for n, symbol in enumerate(CASCODE_PLAN):
@@ -344,6 +388,46 @@ def capacitors(c, wires):
 
 
 # ----------------------------------------------------------------------------
+# cascode bias band
+# ----------------------------------------------------------------------------
+
+def bias_band(c):
+    """Sinks, reference units and the follower, drawn with c.dy at zero"""
+    wires = Wiring(c, BAND_TRACKS)
+    x = BIAS_X0
+    for name, w, l, left, gate, right in BIAS:
+        x += 0.0 if l >= 1.0 else 0.45
+        device = c.mos(x, YB, w, l, pad="bottom", pad_x=pad_left(x, l))
+        wires.strap("band", left, device["left"], device)
+        wires.strap("band", right, device["right"], device)
+        wires.gate("band", gate, device)
+        x += 0.58 + l + GAP
+    right = x - GAP
+    assert right + 0.4 < BAND_RISERS["vbias"]
+    c.box("nsdm", BIAS_X0 - 0.85, YB - 0.60, right + 0.40, YB + 5.125)
+
+    # substrate tap and vss rail along the bottom
+    c.box("psdm", 0.10, 0.075, right + 0.20, 0.735)
+    c.tap_row(0.20, right, *TAP_ROW)
+    c.box("met1", BAND_RISERS["vss"] - 0.13, VSS_RAIL[0], right, VSS_RAIL[1])
+
+    # risers up to the raised tracks
+    for net, x in BAND_RISERS.items():
+        wires.points.setdefault(("band", net), []).append(x)
+        y1 = BAND_TRACKS["band"][net]
+        channel, track = BAND_JOINS[net]
+        if channel == "rail":
+            y1, y2 = VSS_RAIL[0] + 0.145, BAND + VSS_RAIL[1]
+            c.via(x, BAND_TRACKS["band"][net])
+        else:
+            y2 = BAND + TRACKS[channel][track]
+            c.via(x, y1)
+            c.via(x, y2)
+        c.box("met1", x - 0.13, y1 - 0.145, x + 0.13, y2 + 0.145)
+    wires.tracks()
+
+
+# ----------------------------------------------------------------------------
 # block
 # ----------------------------------------------------------------------------
 
@@ -360,9 +444,11 @@ def risers(c):
 
 
 def labels(c, wires):
+    """Ports, and the inner nodes that the margin bench reads"""
     ports = [("bottom", "vbias"), ("follower", "fol"), ("top", "vdd"), ("top", "line"),
              ("middle", "mir"), ("middle", "conv"), ("middle", "park"),
-             ("middle", "test_out"), ("middle", "tm"), ("middle", "sel")]
+             ("middle", "test_out"), ("middle", "tm"), ("middle", "sel"),
+             ("drains", "din"), ("drains", "dcv"), ("drains", "dts"), ("middle", "vcasp")]
     for channel, net in ports:
         y = TRACKS[channel][net]
         x = min(wires.points[(channel, net)]) + 0.4
@@ -372,6 +458,7 @@ def labels(c, wires):
 def draw():
     layout, top = new_layout("out_mirror")
     c = Canvas(layout, top)
+    c.dy = BAND
     wires = Wiring(c)
     follower_row(c, wires)
     small_fets(c, wires)
@@ -379,9 +466,14 @@ def draw():
     mirror_row(c, wires)
     well(c, wires)
     capacitors(c, wires)
+    for net, (channel, track) in BAND_JOINS.items():
+        if channel != "rail":
+            wires.points.setdefault((channel, track), []).append(BAND_RISERS[net])
     wires.tracks()
     risers(c)
     labels(c, wires)
+    c.dy = 0.0
+    bias_band(c)
     return layout
 
 
