@@ -75,7 +75,8 @@ op
 let vsupply = v(vdd)
 set vsup = "$&vsupply"
 
-* MAC 0
+* MAC 0. At one unit the input cascode sits in triode at tt, ff and fs
+* (Design failures, entry 34), so cin_mac0 and margin_mv read negative there.
 alter vact dc = 0
 op
 let in_mac0  = 1e3*(v(vdd) - v(xmirror.din) - abs(@m.xrep_in.msky130_fd_pr__pfet_01v8[vdsat]))

@@ -109,7 +109,8 @@ xspp   gpark    selb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=
 * cascode bias reference, two replica units
 * The 1/8 diode sets vcasp's level but drives no cascode gate, so a swap's
 * gate charge never reaches it. It has no capacitor of its own, so it
-* follows vbias as closely as the column's cells do.
+* follows vbias within the two periods after a row step, but it moves about
+* six times as far as vbias does.
 xbp    vcasp_ref  vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ VSG 1.52 V at sf, leaves the input device 0.29 V at 17 units
 xbsw0  vcasp_ref  vdd   bu0   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ read switch replica
 xbsr0  bu0        vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device, the diode's own
@@ -121,10 +122,12 @@ xbpr   vcasp_gate vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0
 xbnr   vcasp_gate vcasp_gate vcasp_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of one follower finger, same current and VSB
 
 * Follower, eight units. A plain source follower is used, not a flipped
-* one: the shunt device of an NMOS flipped follower would need a VGS above
-* vcasp plus a VDSsat, and vcasp reaches 0.59 V at ff, 1.98 V, 85 C. With
-* 8 units and 2 pF a swap's 25 mV kick is within 0.5 mV at the end of the
-* reset (design run, tt, sf and ff).
+* one. The shunt nfet of a flipped follower needs a VGS above vcasp plus a
+* VDSsat, and vcasp reaches 0.59 V at ff, 1.98 V, 85 C. A pfet shunt left a
+* slow tail of 3 to 6 mV after a swap. With 8 units and 2 pF a swap's kick
+* of about 30 mV is within 1.5 mV at the end of the reset. vcasp sits 4 mV
+* above the reference, because the follower fingers work at a VDS near
+* 1.5 V and the replica diode at its own VGS.
 xbf0   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
 xbf1   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger
 xbf2   vdd        vcasp_gate vcasp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower finger

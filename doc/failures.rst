@@ -389,3 +389,45 @@ Drawn blocks
     before its record when a row was missed. Both records now take the
     verdicts from the table that signoff sim writes, and make mismatch
     writes its record whatever the verdicts.
+
+Cascode bias of the mirror
+--------------------------
+
+Figures in this section come from design runs with the named bench or a
+stripped copy of it. The steering figures come from the extracted mirror,
+the others from the schematic.
+
+57. **Flipped follower out of headroom.** An NMOS flipped voltage follower
+    was the first choice for vcasp. Its shunt nfet needs a VGS above vcasp
+    plus the follower's VDSsat, but vcasp reaches 0.59 V at ff, 1.98 V,
+    85 C, where an nfet at one or two units has a VGS near 0.4 V. A pfet
+    shunt keeps the headroom at every corner, but with 2 pF on vcasp its
+    output pole sits at the loop's crossover. Compensated with a
+    capacitor and series resistor on its inner node, it left a tail of 3
+    to 6 mV 45 ns after a 25 mV swap kick (the bias alone with its cascode
+    loads, sf, 1.62 V, -20 C), from the slow doublet of that node. With
+    the 2 pF removed the kick reached 420 mV and one decision of the steer
+    bench turned at sf, MAC 16. vcasp is now driven by a plain source
+    follower of eight units, whose gate is the 1/8 diode's level plus a
+    replica nfet's VGS.
+
+58. **Replicas joined to the live nodes.** The first mirror margin bench
+    put the drains of its replica cascodes on mir and conv, so the
+    replicas took half of the column current (8.4 of 16.8 uA at sf, MAC
+    16) and every margin read wrong. Each replica terminal is now held by
+    a copy of its node's voltage, and the replicas copy the drawn 9/6 and
+    7.5/0.5 fingers.
+
+59. **vcasp after a row step.** The reference now has no capacitor, so it
+    follows vbias, but the 1/8 diode's overdrive of about 0.4 V against the
+    unit's subthreshold slope makes vcasp move about six times as far as
+    vbias. In the convert bench (MAC 16, rows stepping 0 to 16 two periods
+    before start) vbias dips 58 mV at tt and vcasp rises 113 mV, against
+    35 mV with the former diode and its 2 pF. Two periods later vcasp is
+    19 mV off at tt and 13 mV at sf, as before, and 700 ns later 2.2 and
+    1.1 mV against 5.7 and 3.6 mV. During the first trial vbias sits 2.5
+    mV above its level before the step, and vcasp follows it to 15 mV
+    below. A static shift of vcasp moves the conversion current at MAC 16
+    by about 0.0001 LSB a millivolt (tt and ff, less at sf), because the
+    input and output devices share it. The gain to vbias stays, and its
+    effect on the first trial is left to the paired steering runs.
