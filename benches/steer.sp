@@ -28,14 +28,21 @@ xbias2 vbias vref_clamp vdd 0 rocmac_bias
 * ----------------------------------------------------------------------------
 
 .subckt steer_write wwl w=0
-vpick pick 0 pwl(0 {vdd} 5n {vdd} 5.2n {w*vdd} 50n {w*vdd} 50.2n 0)
+vpick pick 0 pwl(0 {vdd} 5n {vdd} 5.2n {w*vdd} 80n {w*vdd} 80.2n 0)
 rpick pick wwl 500
 .ends steer_write
 
-vwbl  wbl_s  0 pwl(0 0 10n 0 10.2n {vdd} 60n {vdd} 60.2n 0)
-rwbl  wbl_s  wbl 500
+* each core has its own bit lines, as in the array
+vwbl  wbl_s  0 pwl(0 0 10n 0 10.2n {vdd} 90n {vdd} 90.2n 0)
 vwblb wblb_s 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
-rwblb wblb_s wblb 500
+rwbl_a wbl_s wbl_a 500
+rwbl_b wbl_s wbl_b 500
+rwbl_c wbl_s wbl_c 500
+rwbl_d wbl_s wbl_d 500
+rwblb_a wblb_s wblb_a 500
+rwblb_b wblb_s wblb_b 500
+rwblb_c wblb_s wblb_c 500
+rwblb_d wblb_s wblb_d 500
 
 xw15 wwl15 steer_write w={15 < mac}
 xw14 wwl14 steer_write w={14 < mac}
@@ -104,16 +111,16 @@ xdrv0  act rwl0  vbias vdd 0 rwl_driver
 
 xcore_a wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
-+ wbl wblb rbl_a mir_a amp_a amp_a vbias vref_clamp vdd 0 rocmac_core
++ wbl_a wblb_a rbl_a mir_a amp_a amp_a vbias vref_clamp vdd 0 rocmac_core
 xcore_b wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
-+ wbl wblb rbl_b mir_b amp_b amp_b vbias vref_clamp vdd 0 rocmac_core
++ wbl_b wblb_b rbl_b mir_b amp_b amp_b vbias vref_clamp vdd 0 rocmac_core
 xcore_c wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
-+ wbl wblb rbl_c mir_c amp_c amp_c vbias vref_clamp vdd 0 rocmac_core
++ wbl_c wblb_c rbl_c mir_c amp_c amp_c vbias vref_clamp vdd 0 rocmac_core
 xcore_d wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
-+ wbl wblb rbl_d mir_d amp_d amp_d vbias vref_clamp vdd 0 rocmac_core
++ wbl_d wblb_d rbl_d mir_d amp_d amp_d vbias vref_clamp vdd 0 rocmac_core
 
 xmirror_a mir_a node park test_out 0 sel_a line_a line_a vbias vdd 0 out_mirror
 xmirror_b mir_b node park test_out 0 sel_b line_b line_b vbias vdd 0 out_mirror
@@ -211,7 +218,7 @@ let run = 0
 * an activation-bit change. The node less the reset level is taken at each
 * decision, and vcasp of A and B goes on a uniform grid for the pointwise
 * difference.
-save v(node) v(hold) v(q) v(xmirror_a.vcasp) v(xmirror_b.vcasp) v(park) v(rep_dcv)
+save v(node) v(hold) v(q) v(vbias) v(xmirror_a.vcasp) v(xmirror_b.vcasp) v(park) v(rep_dcv)
 + @m.xrep_cas.msky130_fd_pr__pfet_01v8[vdsat]
 while run < 3
   if run = 0
@@ -248,6 +255,8 @@ while run < 3
     end
     let k = k + 1
   end
+  meas tran vbias_first find v(vbias) at=599.5n
+  meas tran vcasp_first find v(xmirror_a.vcasp) at=599.5n
   if run = 0
     meas tran park_v find v(park) at=1000n
     meas tran park_vds_end find park_vds at=1000n
@@ -335,6 +344,10 @@ end
 * node less the reset level at the releases into trials within half a unit
 let release_swap_mv = 1e3*vecmax({$swapped}.release_at)
 let release_step_mv = 1e3*vecmax({$stepped}.release_at)
+* vbias and A's vcasp at the first decision against the held run
+let vbias_step_mv = 1e3*abs({$stepped}.vbias_first - {$held}.vbias_first)
+let vcasp_first_mv = 1e3*abs({$stepped}.vcasp_first - {$held}.vcasp_first)
+
 let release_mv = release_swap_mv
 if release_step_mv > release_mv
   let release_mv = release_step_mv
@@ -346,7 +359,7 @@ let lsb_mv = 1e3*lsb_v
 print swap_lsb_0 swap_lsb_1 swap_lsb_2 swap_lsb_3 swap_lsb_4
 print step_lsb_0 step_lsb_1 step_lsb_2 step_lsb_3 step_lsb_4
 print column_change_lsb lsb_mv
-print vcasp_swap_mv vcasp_out_mv vcasp_step_mv vcasp_disturb_mv
+print vcasp_swap_mv vcasp_out_mv vcasp_step_mv vcasp_disturb_mv vbias_step_mv vcasp_first_mv
 print release_mv release_swap_mv release_step_mv wrong_decisions park_margin_mv park_v
 .endc
 .end
