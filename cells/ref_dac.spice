@@ -32,7 +32,7 @@ xo4n   on4 db4      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * and the mirror's loop. The resistor gives the DAC's gates a lag of about
 * the same length, so the first trial after an activation-bit change sees
 * the two currents move together. It carries no DC current.
-xgate_r vbias vgate vss sky130_fd_pr__res_high_po_0p35 l=3                                                $ about 3 kohm, with the gates a lag near 20 ns
+xgate_r vbias vgate vss sky130_fd_pr__res_high_po_0p35 l=2.2                                              $ about 3 kohm, with the gates a lag near 20 ns
 
 * bit 0, 1 unit
 xsw0   sum on0      u0  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read switch replica
