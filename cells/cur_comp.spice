@@ -9,15 +9,17 @@
 * ----------------------------------------------------------------------------
 
 * beta multiplier in weak inversion, 0.5 uA a branch
-xbias_pd   pbias   pbias   vdd     vdd sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ weak inversion, matched branches
-xbias_pm   nbias   pbias   vdd     vdd sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ weak inversion, matched branches
+xbias_pd   pbias   pbias   vdd     vdd sky130_fd_pr__pfet_01v8     w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58   $ long, little change with VSD
+xbias_pm   nbias   pbias   vdd     vdd sky130_fd_pr__pfet_01v8     w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58   $ long, little change with VSD
 xbias_nd   nbias   nbias   vss     vss sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58    $ unit of every nbias copy
 xbias_nk   pbias   nbias   degen   vss sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58   $ eight units, I R = n Ut ln 8
 xbias_r    degen   vss     vss         sky130_fd_pr__res_high_po_0p35 l=170                                            $ about 170 kohm
 
 * start-up
-xstart_pu1 start   vss     pull    vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ two in series, about 0.25 uA
-xstart_pu2 pull    vss     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ two in series, about 0.25 uA
+xstart_pu1 start   vss     pull    vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ four in series, under 0.1 uA
+xstart_pu2 pull    vss     pull_b  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ four in series, under 0.1 uA
+xstart_pu3 pull_b  vss     pull_c  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ four in series, under 0.1 uA
+xstart_pu4 pull_c  vss     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ four in series, under 0.1 uA
 xstart_pd  start   nbias   vss     vss sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ four units, beats the pull-up
 xstart_kk  pbias   start   vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ small, only has to tip the core
 
@@ -26,23 +28,39 @@ xstart_kk  pbias   start   vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   
 * ----------------------------------------------------------------------------
 
 * vref branch, 0.5 uA
-xref_src   vfollow pbias   vdd     vdd sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ copy of xbias_pd
-xref_shift vfollow vfollow vref    vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58    $ half a follower
-xref_dtop  vref    vref    vmid    vss sky130_fd_pr__nfet_01v8     w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ in series, half a sink
-xref_dbot  vmid    vref    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ in series, half a sink
-xref_decap vfollow vss                 sky130_fd_pr__cap_mim_m3_1  w=7    l=7                                          $ 100 fF, six times the follower gates
+* The branch stacks a pfet source, the shift and the diode pair, so it sets
+* the comparator's lowest supply. The shift and the followers run at a low
+* current density, and the diode pair is short, to keep the source more than
+* 0.15 V from triode at 1.62 V in every corner.
+xref_src   vfollow pbias   vdd     vdd sky130_fd_pr__pfet_01v8     w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58   $ copy of xbias_pd
+xref_shift vfollow vfollow vref    vss sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58   $ half a follower
+xref_dtop  vref    vref    vmid    vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ in series, half a sink
+xref_dbot  vmid    vref    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ in series, half a sink
+xref_decap vfollow vss                 sky130_fd_pr__cap_mim_m3_1  w=7    l=7                                          $ 100 fF beside the follower gates
 
 * Push-pull output: eight times the vref branch, so hold idles near vref with
-* about 5 uA standing. The followers push and the diodes pull, and each side
+* about 4 uA standing. The followers push and the diodes pull, and each side
 * gains current as the node moves its way, so a railed node returns in a few ns.
-xfollow_1  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ small gate, little kick on vfollow
-xfollow_2  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ small gate, little kick on vfollow
-xfollow_3  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ small gate, little kick on vfollow
-xfollow_4  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58    $ small gate, little kick on vfollow
-xsink_1    hold    hold    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ moderate inversion at 0.8 V, small gate
-xsink_2    hold    hold    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ moderate inversion at 0.8 V, small gate
-xsink_3    hold    hold    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ moderate inversion at 0.8 V, small gate
-xsink_4    hold    hold    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=3    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ moderate inversion at 0.8 V, small gate
+xfollow_1  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_2  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_3  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_4  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_5  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_6  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_7  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_8  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_9  vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_10 vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_11 vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_12 vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_13 vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_14 vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_15 vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xfollow_16 vdd     vfollow hold    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ one of sixteen
+xsink_1    hold    hold    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ copy of one stack half
+xsink_2    hold    hold    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ copy of one stack half
+xsink_3    hold    hold    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ copy of one stack half
+xsink_4    hold    hold    vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ copy of one stack half
 
 * reset switch
 xreset_n   in      reset   hold    vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.35 ad=0.87   as=0.87   pd=6.58  ps=6.58    $ lvt, body effect starves nfet_01v8 at 1.62 V
@@ -57,8 +75,8 @@ xnode_cap  in      vss                 sky130_fd_pr__cap_mim_m3_1  w=7    l=7   
 
 * The preamplifier compares the node with hold itself, so the offset of the
 * push-pull stage against vref does not reach the decision.
-xpre_in    outn    in      tail    vss sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ 8 um2 for matching
-xpre_ref   outp    hold    tail    vss sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ 8 um2 for matching
+xpre_in    outn    in      tail    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ lvt, leaves the tail 0.1 V above VDSsat
+xpre_ref   outp    hold    tail    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ lvt, leaves the tail 0.1 V above VDSsat
 xpre_tail  tail    nbias   vss     vss sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ four units, 2 uA
 xpre_loadn vdd     outn    vss         sky130_fd_pr__res_high_po_0p35 l=190                                            $ 190 kohm, gain about 4
 xpre_loadp vdd     outp    vss         sky130_fd_pr__res_high_po_0p35 l=190                                            $ 190 kohm, gain about 4

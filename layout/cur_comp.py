@@ -273,18 +273,24 @@ def jumper(c, x1, x2, y):
 
 D = Device
 
+# a tap between the long pull-ups for the latch-up distance
 STARTUP = [
     tap(),
-    D("xstart_pu2", "p", 0.42, 20, "vdd", "vss", "pull"),
+    D("xstart_pu4", "p", 0.42, 20, "vdd", "vss", "pull_c"),
+    tap(),
+    D("xstart_pu3", "p", 0.42, 20, "pull_c", "vss", "pull_b"),
+    tap(),
+    D("xstart_pu2", "p", 0.42, 20, "pull_b", "vss", "pull"),
+    tap(),
     D("xstart_pu1", "p", 0.42, 20, "pull", "vss", "start"),
     tap(),
 ]
 
 PMOS = [
     tap(),
-    D("xbias_pm", "p", 4, 2, "nbias", "pbias", "vdd"),
-    D("xbias_pd", "p", 4, 2, "vdd", "pbias", "pbias"),
-    D("xref_src", "p", 4, 2, "vdd", "pbias", "vfollow"),
+    D("xbias_pm", "p", 8, 4, "nbias", "pbias", "vdd"),
+    D("xbias_pd", "p", 8, 4, "vdd", "pbias", "pbias"),
+    D("xref_src", "p", 8, 4, "vdd", "pbias", "vfollow"),
     D("xreset_p", "p", 4, 0.15, "in", "reset_b", "hold"),
     tap(),
     D("xdl_in_p", "p", 0.84, 0.15, "clk_b", "clk", "vdd"),
@@ -311,10 +317,10 @@ LOGIC = [
     tap(),
     D("xreset_d", "nl", 0.42, 1.4, "in", "reset_b", "in"),
     D("xreset_n", "nl", 3, 0.35, "in", "reset", "hold"),
-    D("xfollow_1", "nl", 2, 0.35, "hold", "vfollow", "vdd"),
-    D("xfollow_2", "nl", 2, 0.35, "vdd", "vfollow", "hold"),
-    D("xfollow_3", "nl", 2, 0.35, "hold", "vfollow", "vdd"),
-    D("xfollow_4", "nl", 2, 0.35, "vdd", "vfollow", "hold"),
+] + [D(f"xfollow_{k}", "nl", 4, 1, *(("hold", "vfollow", "vdd") if k % 2 else ("vdd", "vfollow", "hold")))
+     for k in range(1, 9)] + [tap()] + [
+    D(f"xfollow_{k}", "nl", 4, 1, *(("hold", "vfollow", "vdd") if k % 2 else ("vdd", "vfollow", "hold")))
+    for k in range(9, 17)] + [
     tap(),
 ]
 
@@ -326,13 +332,13 @@ BIAS = [
     D("xstart_kk", "n", 0.42, 1, "vss", "start", "pbias"),
     D("xbias_nk", "n", 8, 2, "pbias", "nbias", "degen"),
     tap(),
-    D("xref_shift", "nl", 1, 0.35, "vfollow", "vfollow", "vref"),
-    D("xref_dtop", "n", 0.42, 3, "vref", "vref", "vmid"),
-    D("xref_dbot", "n", 0.42, 3, "vmid", "vref", "vss"),
-    D("xsink_1", "n", 0.42, 3, "vss", "hold", "hold"),
-    D("xsink_2", "n", 0.42, 3, "hold", "hold", "vss"),
-    D("xsink_3", "n", 0.42, 3, "vss", "hold", "hold"),
-    D("xsink_4", "n", 0.42, 3, "hold", "hold", "vss"),
+    D("xref_shift", "nl", 8, 1, "vfollow", "vfollow", "vref"),
+    D("xref_dtop", "n", 0.42, 1.5, "vref", "vref", "vmid"),
+    D("xref_dbot", "n", 0.42, 1.5, "vmid", "vref", "vss"),
+    D("xsink_1", "n", 0.42, 1.5, "vss", "hold", "hold"),
+    D("xsink_2", "n", 0.42, 1.5, "hold", "hold", "vss"),
+    D("xsink_3", "n", 0.42, 1.5, "vss", "hold", "hold"),
+    D("xsink_4", "n", 0.42, 1.5, "hold", "hold", "vss"),
     tap(),
 ]
 
@@ -340,10 +346,10 @@ BIAS = [
 PREAMP = [
     tap(),
     D("xpre_tail", "n", 4, 2, "vss", "nbias", "tail"),
-    D("xpre_in_a", "n", 2, 2, "tail", "in", "outn"),
-    D("xpre_ref_a", "n", 2, 2, "outp", "hold", "tail"),
-    D("xpre_ref_b", "n", 2, 2, "tail", "hold", "outp"),
-    D("xpre_in_b", "n", 2, 2, "outn", "in", "tail"),
+    D("xpre_in_a", "nl", 2, 2, "tail", "in", "outn"),
+    D("xpre_ref_a", "nl", 2, 2, "outp", "hold", "tail"),
+    D("xpre_ref_b", "nl", 2, 2, "tail", "hold", "outp"),
+    D("xpre_in_b", "nl", 2, 2, "outn", "in", "tail"),
     tap(),
 ]
 
@@ -351,10 +357,10 @@ PREAMP = [
 BRIDGES = ["slow_a", "clk_late", "slow_b", "clkd", "clk_b"]
 
 # nets joined at a shared stack only
-LOCAL = {"pull", "vmid", "reset_m"}
+LOCAL = {"vmid", "reset_m"}
 
 # channel tracks, bottom up
-TOP_NETS = ["start", "vss", "vdd"]
+TOP_NETS = ["pull", "pull_b", "pull_c", "start", "vss", "vdd"]
 # The node (in) has only quiet neighbours, vss, vdd and the held level,
 # because a clock track beside it couples each edge into its 210 fF.
 LOGIC_NETS = ["vss", "in", "hold", "slow_a", "clkd", "clk_late", "slow_b", "vfollow", "clk_b",
@@ -419,23 +425,36 @@ def resistors(c, x0, y_top):
     return drops
 
 
+def island_x(channel, net, x, size):
+    ty = channel.y(net)
+    for step in [sign * 0.05 * k for k in range(0, int(size * 10)) for sign in (1, -1)]:
+        ix = x + size / 2 + step
+        island = [("met3", (ix - 0.35, ty - 0.35, ix + 0.35, ty + 0.35)),
+                  ("met2", (ix - 0.2, ty - 0.2, ix + 0.2, ty + 0.2))]
+        own = [px for px in channel.points[net] if 0.001 < abs(px - ix) < 0.5]
+        if abs(step) < size / 2 - 0.4 and not own and channel.clear(net, island, strict=True):
+            return ix
+    return None
+
+
 def capacitors(c, channel, x_start, y0, spine_x):
     """The four MIM capacitors on one shared bottom plate at vss"""
     x = x_start
     for net, size in CAPS:
-        c.mim(x, y0, x + size, y0 + size)
-
-        # top plate up to an island over the net's track
+        # A capacitor moves right until its island finds room over its own plate.
         ty = channel.y(net)
-        for step in [sign * 0.05 * k for k in range(0, int(size * 10)) for sign in (1, -1)]:
-            ix = x + size / 2 + step
-            island = [("met3", (ix - 0.35, ty - 0.35, ix + 0.35, ty + 0.35)),
-                      ("met2", (ix - 0.2, ty - 0.2, ix + 0.2, ty + 0.2))]
-            own = [px for px in channel.points[net] if 0.001 < abs(px - ix) < 0.5]
-            if abs(step) < size / 2 - 0.4 and not own and channel.clear(net, island, strict=True):
+        for shift in [0.5 * k for k in range(60)]:
+            ix = island_x(channel, net, x + shift, size)
+            if ix is not None:
+                x += shift
                 break
         else:
             raise RuntimeError(f"no island for {net}")
+        c.mim(x, y0, x + size, y0 + size)
+
+        # top plate up to an island over the net's track
+        island = [("met3", (ix - 0.35, ty - 0.35, ix + 0.35, ty + 0.35)),
+                  ("met2", (ix - 0.2, ty - 0.2, ix + 0.2, ty + 0.2))]
         channel.shapes += [(net,) + shape for shape in island]
         c.box("met4", min(ix, x + size / 2) - 0.4, y0 + size - 0.5, max(ix, x + size / 2) + 0.4, y0 + size)
         c.box("met4", ix - 0.4, y0 + size - 0.5, ix + 0.4, ty + 0.4)
