@@ -316,7 +316,8 @@ LOGIC = [
     D("xrs_bn", "n", 0.42, 0.15, "vss", "reset", "reset_b"),
     tap(),
     D("xreset_d", "nl", 0.42, 1.4, "in", "reset_b", "in"),
-    D("xreset_n", "nl", 3, 0.35, "in", "reset", "hold"),
+    D("xreset_n_a", "nl", 1.5, 0.35, "in", "reset", "hold"),
+    D("xreset_n_b", "nl", 1.5, 0.35, "hold", "reset", "in"),
 ] + [D(f"xfollow_{k}", "nl", 4, 1, *(("hold", "vfollow", "vdd") if k % 2 else ("vdd", "vfollow", "hold")))
      for k in range(1, 9)] + [tap()] + [
     D(f"xfollow_{k}", "nl", 4, 1, *(("hold", "vfollow", "vdd") if k % 2 else ("vdd", "vfollow", "hold")))
@@ -362,12 +363,15 @@ LOCAL = {"vmid", "reset_m"}
 # channel tracks, bottom up
 TOP_NETS = ["pull", "pull_b", "pull_c", "start", "vss", "vdd"]
 # The node (in) has only quiet neighbours, vss, vdd and the held level,
-# because a clock track beside it couples each edge into its 210 fF.
-LOGIC_NETS = ["vss", "in", "hold", "slow_a", "clkd", "clk_late", "slow_b", "vfollow", "clk_b",
-              "clk", "reset", "reset_b", "vdd"]
-PMOS_NETS = ["vdd", "in", "hold", "slow_a", "nbias", "pbias", "vfollow", "slow_b", "reset_b",
-             "clk_b", "clk", "clk_late", "clkd", "reset"]
-B_NETS = ["tail", "outn", "outp", "vss", "in", "hold", "vdd", "nbias", "degen",
+# because a clock track beside it couples each edge into its 210 fF. The
+# follower gates (vfollow) keep clear of the clocks too. An edge on that
+# slow node moves hold after the release, which the preamplifier reads as
+# an offset.
+LOGIC_NETS = ["reset_b", "reset", "clk", "clk_b", "slow_b", "clk_late", "clkd", "slow_a", "vdd",
+              "vfollow", "hold", "in", "vss"]
+PMOS_NETS = ["reset", "clkd", "clk_late", "clk", "clk_b", "reset_b", "slow_b", "slow_a", "vdd",
+             "nbias", "pbias", "vfollow", "hold", "in"]
+B_NETS = ["outn", "tail", "outp", "vss", "in", "hold", "vdd", "nbias", "degen",
           "start", "pbias", "vfollow", "vref"]
 
 
@@ -477,8 +481,8 @@ def capacitors(c, channel, x_start, y0, spine_x):
 def draw():
     layout, top = new_layout("cur_comp")
     c = Canvas(layout, top)
-    spine_nets = ["vss", "vdd", "start", "pbias", "nbias", "in", "hold", "vfollow", "reset_b",
-                  "reset", "clk"]
+    spine_nets = ["clk", "reset", "reset_b", "vdd", "start", "pbias", "nbias", "vfollow", "hold",
+                  "in", "vss"]
     spines = {net: 0.4 + SPINE_PITCH * k for k, net in enumerate(spine_nets)}
     x_rows = 0.4 + SPINE_PITCH * len(spine_nets) + 0.4
 
