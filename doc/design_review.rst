@@ -428,10 +428,10 @@ and its sequencer, which are not built yet.
 The sixth review read the drawn mirror, park sink, DAC, comparator and latch
 and the mirror's steering branch, with the run folders of a clean-clone CI
 run of commit 4209cf3. It found the layout matching as section 8 of the
-architecture asks. R6-1 to R6-5 concern the column change, which only the
+architecture asks. R6-1 to R6-4 concern the column change, which only the
 array exercises, and are repaired together with the array of section 9 of
 the architecture. Until then each stands in the pending list, which CI
-prints.
+prints. R6-5 is repaired with R7-5 of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -481,7 +481,11 @@ prints.
      - major
      - The device is found and given margin, and a row holds the bias
        core's current at 1.55 V within 10 % of its value at 1.62 V.
-     - Not repaired yet. Pending item comparator_compliance.
+     - Repaired with R7-5, which tightens the row to 2 %. The device was
+       the vref branch's pfet source (design failures, entry 57). powerup
+       bench, ramp of 1 ms, every corner, extracted comparator of commit
+       9455ad0: bias_us 0.24 to 0.79 us (sf), against 53.8 to 62.4 us at
+       ss and fs before.
    * - R6-6
      - A backup of the core script left by patch was committed.
      - minor
@@ -509,3 +513,54 @@ from 0.5, which leaves 0.1 LSB to MAC 0 and MAC 1. Four sigma of the worst
 estimate (0.0158 LSB at ff) is 0.063 LSB and fits inside that margin. Added
 in root sum of squares to the 0.11 LSB mismatch sigma of INL(15), it raises
 that sigma by about 1 %.
+
+9 Review of the records and of the sequencer's work
+---------------------------------------------------
+
+The seventh review read the records' repair, a clean-clone CI run of the
+landed column, and the work for the sequencer and the steering repairs. Two
+of its findings concern the drawn comparator and are listed below. The
+others belong to the array and the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R7-1
+     - With every block extracted the first bench's error is 0.148 LSB at
+       the crossing ss, 1.98 V, 85 C, against 0.099 LSB with every block
+       from its schematic. Putting the schematics back one at a time gives
+       the drawn comparator -0.028 LSB of offset and the drawn latch
+       -0.009 LSB, where section 5.2 of the architecture gives the
+       comparator's systematic offset 0.02 LSB.
+     - minor
+     - The comparator's follower gate line (vfollow) is drawn clear of the
+       clock edges, and the node's couplings to reset and reset_b are
+       matched (design failures, entries 58 and 59). The latch is
+       unchanged.
+     - first at ss, 1.98 V, 85 C, nominal, every drawn block extracted:
+       offset_lsb -0.0297 and error_lsb 0.148 on commit 5f07380, -0.0108
+       and 0.128 on commit 9455ad0. Row first_transition on commit
+       9455ad0, 16 samples at every corner: 0.012 to 0.163 LSB (fs,
+       sample 6), at most 0.4, met.
+   * - R7-5
+     - Row R6-5 at "within 10 % at 1.55 V" holds exactly the margin that
+       R6-5 found too small: on the 1 ms ramp the unrepaired comparator is
+       within 10 % at 1.545 V at fs and at 1.559 V at ss.
+     - serious
+     - The vref branch's pfet source gets margin (design failures, entry
+       57). Row comp_supply_bias holds the comparator's bias current, with
+       the clock held and no current into the node, at 1.55 V within 2 %
+       of its value at 1.62 V at every corner. The comp_supply bench also
+       prints the supply at which the current falls 10 % below its 1.62 V
+       value, which gates nothing.
+     - comp_supply, every corner, extracted comparator of commit 9455ad0:
+       1.09 % (ff) to 1.57 % (ss), met, with the 10 % fall at 1.27 V (ff)
+       to 1.43 V (ss). The same bench on the extracted comparator of
+       commit 5f07380 gives 1.83 % (ff) to 12.1 % (ss), with the 10 %
+       fall at 1.43 V (ff) to 1.56 V (ss).

@@ -389,3 +389,63 @@ Drawn blocks
     before its record when a row was missed. Both records now take the
     verdicts from the table that signoff sim writes, and make mismatch
     writes its record whatever the verdicts.
+
+57. **Reset level out of headroom at the minimum supply (R6-5, R7-5).** The
+    vref branch stacks the pfet source xref_src, the lvt shift and the diode
+    pair. At ss and 1.62 V the source had 75 mV of VSD against a VDSsat of
+    83 mV (95 against 114 mV at fs), so its current, and the push-pull
+    output that copies it eight times, followed the supply (design run of
+    the comparator alone in a DC supply sweep, schematic of commit 5f07380).
+    On the extracted comparator of that commit the comp_supply bench gives a
+    fall of 12.1 % (ss) and 9.5 % (fs) from 1.62 to 1.55 V, and a 10 % fall
+    at 1.561 and 1.546 V. The shift and the sixteen followers now run at an
+    eighth of the former current density with L = 1 um, whose lvt threshold
+    is lower than at 0.35 um, and the diode pair and the sinks are 0.42/1.5,
+    which lowers hold by 60 to 80 mV. The preamplifier pair is lvt, so its
+    tail keeps its margin at the lower hold. The source now has 83 mV beyond
+    VDSsat at 1.55 V at ss and 104 mV at fs (the same sweep on the new
+    schematic). What then remained of the change with the supply came from
+    the output conductance of the pfet mirror and from the start-up pull-up,
+    so the mirror is 8/4 and the pull-up has four 0.42/20 devices in series.
+    The bench now gives 1.09 to 1.57 % between 1.62 and 1.55 V (ss worst),
+    and the current falls 10 % below its 1.62 V value at 1.27 to 1.43 V
+    (extracted, commit 9455ad0).
+
+58. **Follower gate line beside the clocks (R7-1).** vfollow sets hold
+    through the followers and is a slow node, held only by the shift diode
+    and the diode pair at 0.5 uA. In the drawn comparator of commit 5f07380
+    it ran beside slow_b, clk_b and reset_b in the channels and the spines
+    (1.8, 1.1 and 1.2 fF). Their edges at the release and t_d later moved
+    vfollow by 9 mV after the node was released, hold followed within a few
+    ns, and the preamplifier read the move as an offset: -0.030 LSB in the
+    first bench at ss, 1.98 V, 85 C, against -0.001 LSB with the
+    comparator's schematic. The earlier reading of entry 47, coupling of
+    the node to the clocks, covered only part of it. With the extracted
+    netlist's capacitances between the clock nets and the bias nets taken
+    out, the offset was the schematic's again, while taking out those of
+    hold changed nothing. Redrawn with the larger followers of entry 57 and
+    the old tracks, the offset grew to -0.039 LSB (commit f842f6e).
+    vfollow now runs between hold, pbias and the supply tracks, and the
+    clock spines lie at the far edge, so its coupling to each clock net is
+    under 0.35 fF.
+
+59. **Node coupled to reset_b (R7-1).** With vfollow moved the offset was
+    -0.016 LSB. The node had 0.485 fF to reset_b and 0.337 fF to reset,
+    whose edges are opposite, and taking the reset_b part alone out of the
+    extracted netlist moved the offset to +0.013 LSB. The dummy and the
+    pfet switch each put a reset_b gate stack beside an in stack, the nfet
+    switch only one reset stack. The nfet switch is now drawn as two
+    fingers that share the hold stack, so each finger's gate has an in
+    stack beside it, which gives 0.509 fF to reset against 0.485 fF to
+    reset_b. The first bench at the same crossing gives an offset of
+    -0.011 LSB and an error of 0.128 LSB, against -0.030 and 0.148 LSB
+    before (extracted, commit 9455ad0). The bench's bisection resolves
+    0.0047 LSB, so the rest is within two of its steps of the schematic.
+
+60. **Capacitor island and latch-up distance after the redraw.** The wider
+    rows of entry 57 put the vfollow capacitor under the sinks' metal 3
+    drops, and its island found no room over its own plate. A capacitor
+    now moves right until its island fits. The four 20 um pull-ups and the
+    sixteen followers left diffusion 21 um from a tap (Magic's LU.2 and
+    LU.3), so taps stand between the pull-ups and in the middle of the
+    followers. The comparator's area grew from 3702 to 7490 um2.
