@@ -22,7 +22,7 @@ meas dc i_nominal find ibias_ua at=1.62
 meas dc i_low find ibias_ua at=1.55
 meas dc hold_nominal find v(hold) at=1.62
 
-* A sweep that never reaches 1.62 V or a core that is off leaves no figure.
+* A core that is off at 1.62 V fails the row.
 let ibias_1v62_ua = i_nominal
 let ibias_1v55_ua = i_low
 if ibias_1v62_ua < 1
