@@ -51,7 +51,10 @@ xloads test_out code4 code3 code2 code1 code0 done 0 rocmac_loads
 save i(vdd) v(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vsup_drivers) i(vsup_core) i(vsup_mirror) i(vsup_dac) i(vsup_comparator) i(vsup_latch)
 + i(vsup_controller) i(vdd_bias)
-tran 1n 2.41u
+* The step is capped at 0.5 ns. At 1 ns the controller's kit-cell flip-flops
+* all flipped on a falling clkd edge with the redrawn comparator, a solver
+* artefact that the finer step removes.
+tran 1n 2.41u 0 0.5n
 * two whole conversions of six clkd periods each
 meas tran charge integ i(vdd) from=1.2u to=2.4u
 meas tran vsupply find v(vdd) at=2.4u

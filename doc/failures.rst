@@ -449,3 +449,12 @@ Drawn blocks
     sixteen followers left diffusion 21 um from a tap (Magic's LU.2 and
     LU.3), so taps stand between the pull-ups and in the middle of the
     followers. The comparator's area grew from 3702 to 7490 um2.
+
+61. **Controller upset in the power bench.** With the redrawn comparator the
+    power bench ended with code 1 instead of 16 at tt (total_uw voided),
+    while the same deck with the comparator's schematic gave 143.1 uW and
+    code 16. The controller's sixteen kit-cell flip-flops all changed state
+    on a falling clkd edge at 557 ns, with reset and start steady, which a
+    positive-edge flip-flop cannot do. The same deck with the step capped
+    at 0.5 ns converts to code 16 and gives 147.2 uW, so it was the solver
+    at the 1 ns step. The power bench now caps its step at 0.5 ns.
