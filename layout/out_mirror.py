@@ -142,9 +142,10 @@ BAND_JOINS = {"vss": ("rail", None), "vbias": ("bottom", "vbias"), "vdd": ("foll
 VSS_RAIL = (0.12, 0.69)
 TAP_ROW  = (0.20, 0.61)
 
-# capacitors: vcasp on the left, mir on the right
+# capacitors: vcasp on the left, mir in the middle, vcasp_ref on the right
 CAP_VCASP = (3.50, 11.30, 35.50, 43.30)
 CAP_MIR   = (38.00, 7.30, 74.00, 43.30)
+CAP_REF   = (79.00, 7.30, 151.00, 43.30)
 
 
 # ----------------------------------------------------------------------------
@@ -385,6 +386,15 @@ def capacitors(c, wires):
 
     island(c, wires, "vcasp", CAP_VCASP[0], CAP_VCASP[0] - 0.14 - 1.3 - 0.3)
     island(c, wires, "mir", CAP_MIR[2], CAP_MIR[2] + 0.14 + 1.3 + 0.3)
+
+    # reference capacitor, bottom plate out to the left on a tab
+    c.mim(*CAP_REF)
+    tab = (CAP_REF[0] - 1.60, CAP_REF[0] - 0.14)
+    c.box("met3", tab[0], vss_y - 0.4, tab[1], vss_y + 0.4)
+    for x in (tab[0] + 0.35, tab[0] + 1.05):
+        c.via2(x, vss_y)
+    wires.points[("middle", "vss")].append(tab[0] + 1.05)
+    island(c, wires, "vcasp_ref", CAP_REF[2], CAP_REF[2] + 0.14 + 1.3 + 0.3)
 
 
 # ----------------------------------------------------------------------------
