@@ -109,10 +109,9 @@ xspp   gpark    selb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=
 * cascode bias reference, two replica units
 * The 1/8 diode sets vcasp's level but drives no cascode gate, so a swap's
 * gate charge never reaches it. Its 0.4 V overdrive makes it move about six
-* times as far as vbias, so a row step's vbias dip of 60 to 85 mV for about
-* 100 ns would lift vcasp by 115 to 180 mV. The 5.2 pF capacitor holds it
-* through such a dip at a time constant near 1 us. The slow recovery that
-* follows is harmless, because a static vcasp shift moves the conversion
+* times as far as vbias, so the capacitor holds it through a row step's
+* vbias dip (60 to 85 mV for about 100 ns). It recovers at about 0.7 us,
+* which is harmless because a static vcasp shift moves the conversion
 * current only about 0.0001 LSB a millivolt.
 xbp    vcasp_ref  vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ VSG 1.52 V at sf, leaves the input device 0.29 V at 17 units
 xbsw0  vcasp_ref  vdd   bu0   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ read switch replica
