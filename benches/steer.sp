@@ -231,7 +231,9 @@ while run < 3
     alter vearly dc = 0
     alter @vswap[pwl] = [ 0 0 250n 0 250.2n $vsup ]
   end
-  tran 2n 1045n
+* The kit flip-flops change state on a falling clkd edge at a 1 ns step,
+* which a positive-edge flip-flop cannot do, so the step is capped.
+  tran 0.5n 1045n
   let node_hold = v(node) - v(hold)
   let park_vds = v(rep_dcv) - v(park)
 
@@ -330,9 +332,9 @@ let held_b = {$held_grid}.vcasp_b
 let swap_a = {$swapped_grid}.vcasp_a
 let swap_b = {$swapped_grid}.vcasp_b
 let step_a = {$stepped_grid}.vcasp_a
-let vcasp_swap_mv = 1e3*vecmax(abs(swap_a[150,500] - held_a[150,500]))
-let vcasp_out_mv = 1e3*vecmax(abs(swap_b[150,500] - held_b[150,500]))
-let vcasp_step_mv = 1e3*vecmax(abs(step_a[150,500] - held_a[150,500]))
+let vcasp_swap_mv = 1e3*vecmax(abs(swap_a[600,2000] - held_a[600,2000]))
+let vcasp_out_mv = 1e3*vecmax(abs(swap_b[600,2000] - held_b[600,2000]))
+let vcasp_step_mv = 1e3*vecmax(abs(step_a[600,2000] - held_a[600,2000]))
 let vcasp_disturb_mv = vcasp_swap_mv
 if vcasp_out_mv > vcasp_disturb_mv
   let vcasp_disturb_mv = vcasp_out_mv

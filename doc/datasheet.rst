@@ -27,7 +27,11 @@ The mirror's conversion output is steered by a select input between the
 conversion node and a park output, which a diode-connected park sink takes.
 The single column ties the select on. An array of columns that share one DAC
 and comparator selects one column at a time and parks the others, so their
-currents stay settled while they wait.
+currents stay settled while they wait. The mirror's cascode gates are driven
+by an eight-unit source follower whose reference sits on 5.2 pF, so the gate
+charge of a column change settles within the node's reset, and a vbias dip
+at a step of every row barely reaches them. This bias costs 16 to 22 uW a
+column.
 
 Every block but the row drivers is drawn by a script of its own and
 simulated from its extracted layout (section 10 shows the layouts).
@@ -378,12 +382,15 @@ its effect on INL is 0.002 LSB. Because that row is missed, the column's
 sign-off ends in SIGNOFF OPEN, not SIGNOFF PASS, and the column is not signed
 off.
 
-The items column_change, vcasp_recovery, steer_stand_ins and
-comparator_compliance are findings of the design review that are repaired
-together with the array. The first three concern the change from one column
-to another on a shared node, which the single column never makes, because its
-sel is tied high. The last concerns power-up on a ramp of 1 ms, after which
-the column still converts right at every corner (row powerup_code).
+Row column_change, a project row of the design review, also stays missed
+after three attempts. It concerns the change from one column to another on a
+shared node, which the single column never makes, because its sel is tied
+high. A column change alone moves the next decisions by a few hundredths of
+an LSB, but a step of every row two periods before the first word, as at an
+activation-bit change of the array, moves the first decision by 0.1 to 0.18
+LSB, because vbias recovers in the DAC at once and in the column later. The
+rows of the array (array and array_tt) stand open until the array is built on
+transistors.
 
 12 Regeneration
 ---------------

@@ -429,9 +429,15 @@ The sixth review read the drawn mirror, park sink, DAC, comparator and latch
 and the mirror's steering branch, with the run folders of a clean-clone CI
 run of commit 4209cf3. It found the layout matching as section 8 of the
 architecture asks. R6-1 to R6-4 concern the column change, which only the
-array exercises, and are repaired together with the array of section 9 of
-the architecture. Until then each stands in the pending list, which CI
-prints. R6-5 is repaired with R7-5 of section 9.
+array exercises, and were repaired together with the sequencer of section 9
+of the architecture. R6-5 is repaired with R7-5 of section 9. The steer
+bench now runs four extracted cores and mirrors on shared row drivers, the
+park sink, the DAC, the comparator and the latch, and compares a run with
+the select swapped on clkd against the same run with the select held, and
+a run in which every row steps two periods before the first word (R7-2,
+R7-6). Its figures below come from the design run ``signoff sim
+signoff/rocmac.toml steer --at mac=1,15,16`` on commit 458f869, every drawn
+block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -449,8 +455,13 @@ prints. R6-5 is repaired with R7-5 of section 9.
      - serious
      - A project row on the difference made by the swap at MAC 1, 15 and
        16, every corner (with R6-2 and R6-3).
-     - Not repaired yet. Pending item column_change. CI run of commit
-       2cf0605: 0.035 to 0.143 LSB (sf, MAC 16).
+     - Row column_change, missed and kept open after three attempts
+       (design failures, entry 72). The swap alone moves the decisions by
+       at most 0.034 LSB (ss, MAC 16), except one run at tt, MAC 15 with
+       0.405 LSB. The step of every row moves the first decision by 0.098
+       to 0.184 LSB (ss, MAC 16), because vbias recovers in the DAC at once
+       and in the column later. Holding vcasp ideal left 0.103 LSB and
+       holding vbias ideal 0.0024 LSB (schematic, tt, MAC 15).
    * - R6-2
      - A swap or a tm entry dumps a cascode gate's charge on vcasp, which a
        one-unit diode restores with a time constant near 0.5 us. No row
@@ -458,7 +469,15 @@ prints. R6-5 is repaired with R7-5 of section 9.
      - serious
      - A stiffer vcasp or a charge-neutral swap, and a row on the mirror
        devices' VSD less VSDsat at every corner.
-     - Not repaired yet. Pending item vcasp_recovery.
+     - vcasp is driven by an eight-unit source follower, whose reference
+       diode is held on 5.2 pF (design failures, entries 62 to 64). The
+       swap's kick is 26.5 to 37.7 mV and the step's disturbance 41.7 to
+       51.2 mV (vcasp_swap_mv, vcasp_step_mv), against 54 to 98 mV and a
+       0.5 us recovery before. The bias costs 16.4 to 21.9 uW a column
+       (mirror_margin, vcasp_bias_uw). Row mirror_margin holds the devices'
+       VSD less VSDsat at 55 mV: 58.4 mV (sf) to 106.8 mV (ff), with the
+       input cascode at MAC 0 in triode by design (entry 34) and printed
+       only.
    * - R6-3
      - The steer bench's conversion error averages the current while the
        node slews, against an operating point, and measures the first
@@ -466,14 +485,20 @@ prints. R6-5 is repaired with R7-5 of section 9.
      - major
      - Two runs of one deck, with the swap and with sel held, compared at
        each of the five decisions on the SAR's own words.
-     - Not repaired yet. Pending item column_change.
+     - The steer bench compares the node at each of the five decisions
+       between the paired runs, on the SAR words of MAC 1, 15 and 16 (row
+       column_change, above).
    * - R6-4
      - The steer bench stands in the outgoing column and the other parked
        columns with ideal current sources.
      - serious
      - The array bench with four real cores and mirrors, and a second
        extracted mirror on a transistor source in the steer bench.
-     - Not repaired yet. Pending item steer_stand_ins.
+     - The outgoing column is a second extracted core and mirror, switched
+       off by its own select, and the two other parked columns are cores
+       and mirrors too, so no ideal source stands between blocks. Rows
+       steer_release (0.46 to 3.44 mV, ss, MAC 16), steer_decisions (0)
+       and park_margin (404 mV at fs, MAC 16) are met.
    * - R6-5
      - On the 1 ms ramp the comparator's current settles only near 1.55 V
        at ss and fs, so one of its devices is within 60 to 80 mV of
@@ -518,9 +543,10 @@ that sigma by about 1 %.
 ---------------------------------------------------
 
 The seventh review read the records' repair, a clean-clone CI run of the
-landed column, and the work for the sequencer and the steering repairs. Two
-of its findings concern the drawn comparator and are listed below. The
-others belong to the array and the sequencer.
+landed column, and the work for the sequencer and the steering repairs.
+Unless a row says otherwise, the steer figures come from the design run of
+section 7 (commit 458f869) and the sequencer's from ``signoff run
+signoff/rocmac_array.toml`` on commit cab2898.
 
 .. list-table::
    :header-rows: 1
@@ -547,14 +573,56 @@ others belong to the array and the sequencer.
        offset_lsb -0.0297 and error_lsb 0.148 on commit 5f07380, -0.0108
        and 0.128 on commit 9455ad0. Row first_transition on commit
        9455ad0, 16 samples at every corner: 0.012 to 0.163 LSB (fs,
-       sample 6), at most 0.4, met.
+       sample 6), at most 0.4, met. Recorded run of 16 dies at the
+       crossing, ``signoff sim signoff/rocmac.toml first --corner ss --at
+       vdd=1.98 --at temp=85 --samples 16`` on commit 458f869 (every drawn
+       block extracted): error_lsb 0.077 to 0.172 LSB (sample 3), offset
+       -0.042 to +0.031 LSB, residue 0.081 to 0.086 LSB. The residue of
+       the falling step (mirror, 0.084 LSB) is the largest systematic
+       part left and is the same with the former cascode bias, so the
+       systematic part stays near 0.13 LSB (0.128 nominal on commit
+       9455ad0) against the 0.09 LSB of
+       section 5.3, and the worst die keeps 0.23 LSB to the row.
+   * - R7-2
+     - A cosimulated controller runs one analysis in a deck, so the paired
+       runs with and without the swap could not share one deck.
+     - serious
+     - The steer bench drives the DAC with the SAR words of section 4 for
+       the MAC under test as timed sources and runs its three transients
+       in the control block. The select and the rows are registered on
+       clkd by kit flip-flops, as the sequencer drives them.
+     - steer at every corner, MAC 1, 15 and 16: 15 runs of three
+       transients each, every figure measured, wrong_decisions 0.
+   * - R7-3
+     - A device probe voids a run on the extracted mirror, and only the
+       mirror's ports were labelled.
+     - serious
+     - The redrawn mirror labels din, dcv, dts and vcasp in its top cell.
+       The mirror_margin bench holds schematic replicas of the input and
+       conversion devices and their cascodes at those nodes' levels and
+       reads their VSDsat. Row mirror_margin holds the least at 55 mV,
+       above the largest vcasp disturbance of the paired runs (51.2 mV,
+       tt, MAC 1, row step).
+     - mirror_margin at every corner on commit 458f869: 58.4 mV (sf) to
+       106.8 mV (ff), met. The input cascode at MAC 0 reads -233 to
+       +100 mV and is printed only (design failures, entry 34).
+   * - R7-4
+     - ngspice's Icarus interface passes one 32-bit word a port, so a
+       cosimulated sequencer with 64 activation bits and 32 result bits in
+       single ports would lose every bit above 31.
+     - serious
+     - The cosimulation wrapper takes the activations as four 16-bit
+       ports, one for each activation bit, and gives the results as
+       32 single bits. A short d_cosim deck at tt runs three sequences
+       that set every activation, result and DAC bit high and low.
+     - Row seq_cosim (bit_errors) on commit cab2898: 0, met.
    * - R7-5
      - Row R6-5 at "within 10 % at 1.55 V" holds exactly the margin that
        R6-5 found too small: on the 1 ms ramp the unrepaired comparator is
        within 10 % at 1.545 V at fs and at 1.559 V at ss.
      - serious
      - The vref branch's pfet source gets margin (design failures, entry
-       57). Row comp_supply_bias holds the comparator's bias current, with
+       65). Row comp_supply_bias holds the comparator's bias current, with
        the clock held and no current into the node, at 1.55 V within 2 %
        of its value at 1.62 V at every corner. The comp_supply bench also
        prints the supply at which the current falls 10 % below its 1.62 V
@@ -564,3 +632,19 @@ others belong to the array and the sequencer.
        to 1.43 V (ss). The same bench on the extracted comparator of
        commit 5f07380 gives 1.83 % (ff) to 12.1 % (ss), with the 10 %
        fall at 1.43 V (ff) to 1.56 V (ss).
+   * - R7-6
+     - At each activation-bit change every row of four cores steps, vbias
+       dips some 85 mV and each mirror's vcasp sink dips with it. vcasp
+       was still 12 to 14 mV off at the first trial. The steer bench also
+       raised the select at a fixed time.
+     - serious
+     - vcasp is driven by a source follower on a filtered reference (R6-2),
+       the steer bench runs the row step as a third paired run from the
+       1.2 kohm vbias source with four cores' read gates, and the select
+       follows clkd.
+     - vcasp now moves 41.7 to 51.2 mV at the step, below the mirror
+       devices' least margin of 58.4 mV, and sits at most 22.4 mV from the
+       held run at the first decision, which moves the conversion current
+       about 0.002 LSB. The first decision
+       still moves 0.098 to 0.184 LSB, from vbias itself (R6-1), so row
+       column_change stays open after three attempts.

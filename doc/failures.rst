@@ -539,3 +539,48 @@ Comparator at the minimum supply and its offset
     positive-edge flip-flop cannot do. The same deck with the step capped
     at 0.5 ns converts to code 16 and gives 147.2 uW, so it was the solver
     at the 1 ns step. The power bench now caps its step at 0.5 ns.
+
+Column change and row step
+--------------------------
+
+Figures in this section come from design runs of the steer bench, which
+runs four cores, four mirrors, the park sink, the DAC, the comparator and
+the latch, with every drawn block extracted unless a figure says schematic.
+
+70. **Weights never written.** The first steer bench picked each row's
+    write word line with a behavioural source whose weight parameter was
+    not taken as a number, so every word line sat at 1.0 V at the operating
+    point and 2.8 V during the write, and all sixteen cells held 1 whatever
+    the MAC. MAC 1 and 15 converted the column current of MAC 16, and three
+    decisions were counted wrong in each run. Each row's word line is now a
+    piecewise-linear source of its own.
+
+71. **Four cores on one pair of bit lines.** At ff the bench's 500 ohm
+    source held wbl at 0.25 V and wblb at 0.96 V against the 64 cells that
+    it wrote at once, no weight was written, and the node stayed railed
+    low in every trial. Each core now has its own bit lines, as in the
+    array, and the write lasts 70 ns.
+
+72. **Row step error from vbias, not vcasp.** After a step of every row two
+    periods before the first word, the first decision sat 0.06 to 0.16 LSB
+    from the held run's (tt and sf, MAC 15 and 16). Holding vcasp by an
+    ideal source left 0.103 LSB, and holding vbias left 0.0024 LSB
+    (schematic, tt, MAC 15). vbias is only 0.57 mV from its level at the
+    first decision, but the DAC follows it at once and the column later,
+    through the rows, the clamp and the mirror's loop, so the two currents
+    no longer cancel. A poly resistor on the DAC's unit gates that gives
+    the DAC the same lag brought the error to -0.042 to +0.007 LSB at 2.95
+    kohm, but MAC 16 sits 0.02 LSB below MAC 15 at every value, and the
+    resistor held the DAC current off after each word change, so the node
+    sat 10.8 mV from the reset level at the first release at ss, MAC 16,
+    against 3.4 mV without it. The resistor was removed. The three attempts
+    are kept as records, and row column_change stays open.
+
+73. **Select lost at a 2 ns step.** In the first run of the steer bench on
+    all corners one swap moved the first decision by 0.405 LSB (tt, MAC
+    15). The select flip-flop had taken the swap at the rising clkd near
+    506 ns, but the select was low again 70 ns later with no rising edge
+    between, so B stayed on the node and A's first trial ran parked. The
+    kit flip-flops change state at a falling clkd edge when the solver
+    steps 1 to 2 ns, as the power bench's did (entry 69). The steer bench
+    now steps at most 0.5 ns.
