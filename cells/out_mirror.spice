@@ -110,9 +110,10 @@ xspp   gpark    selb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=
 * The 1/8 diode sets vcasp's level but drives no cascode gate, so a swap's
 * gate charge never reaches it. Its 0.4 V overdrive makes it move about six
 * times as far as vbias, so the capacitor holds it through a row step's
-* vbias dip (60 to 85 mV for about 100 ns). It recovers at about 0.7 us,
-* which is harmless because a static vcasp shift moves the conversion
-* current only about 0.0001 LSB a millivolt.
+* vbias dip (60 to 85 mV for about 100 ns). It recovers at about 0.7 us.
+* At MAC 16 a static vcasp shift moves the conversion current only about
+* 0.0001 LSB a millivolt, but at one unit the input cascode is in triode
+* and the step run's later trials move about 0.01 LSB more.
 xbp    vcasp_ref  vcasp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ VSG 1.52 V at sf, leaves the input device 0.29 V at 17 units
 xbsw0  vcasp_ref  vdd   bu0   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ read switch replica
 xbsr0  bu0        vbias vss   vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit device, the diode's own

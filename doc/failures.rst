@@ -467,3 +467,40 @@ the others from the schematic.
     by about 0.0001 LSB a millivolt (tt and ff, less at sf), because the
     input and output devices share it. The gain to vbias stays, and its
     effect on the first trial is left to the paired steering runs.
+
+65. **vcasp after a row step with a held reference.** A capacitor on
+    vcasp_ref stops the reference from following vbias, but the follower's
+    eight sinks still do, so the follower's VGS falls with the dip, and the
+    swap's kick comes at the same edge. In a copy of the steer bench (tt,
+    MAC 16, schematic) vcasp rose 155 mV with no capacitor, 43.9 mV with
+    4.0 pF and 42.6 mV with 5.2 pF, while the reference itself moved 166,
+    27 and 22 mV. The rest does not scale with the capacitor, so 40 mV was
+    not reached. With the extracted mirror and the 5.2 pF capacitor,
+    vcasp_step_mv reads 40.0 to 57.7 mV over the five corners at MAC 1, 15
+    and 16 (tt, MAC 15 highest), against 115 to 189 mV in the six runs
+    repeated without it. The worst disturbance at each corner stays below
+    that corner's least mirror margin (mirror_margin, schematic):
+
+    ====== ================= ==================
+    Corner vcasp_disturb_mv  margin_mv
+    ====== ================= ==================
+    tt     57.7              90.1
+    ss     44.1              71.2
+    ff     46.6              106.8
+    sf     44.8              58.4
+    fs     55.4              78.9
+    ====== ================= ==================
+
+    The largest disturbance at any corner (57.7 mV at tt) is only 0.7 mV
+    under the least margin at any corner (58.4 mV at sf). The capacitor is
+    72 x 36 um, which fills the space right of the mir capacitor.
+
+66. **Slow reference recovery at MAC 1.** With the capacitor the reference
+    returns at about 0.7 us, and vcasp is still 18 mV off at the first
+    decision after a row step (tt, schematic). At MAC 16 this moves the
+    conversion by about 0.0001 LSB a millivolt, but at one unit the input
+    cascode is in triode (entry 34), so its VSD follows vcasp. In the steer
+    bench at MAC 1 (extracted mirror) the worst trial of the step run moved
+    from 0.034 to 0.039 LSB at tt and from 0.056 to 0.069 LSB at fs. Both
+    were already over the column change's 0.02 LSB, which is on the
+    pending list, and the capacitor was kept.
