@@ -82,10 +82,19 @@ ract  act_s act_d 500
 vearly early_s 0 {vdd}
 rearly early_s early 500
 
-xsel_reg  clkd swap_d rst_n 0 0 vdd vdd sel_q sky130_fd_sc_hd__dfrtp_1
+* The two registers stand for the sequencer's, which the array cosimulates.
+* Kit flip-flops changed state at a falling clkd edge when the solver stepped
+* 1 to 2 ns, so the registers are digital and drive kit gates.
+ain   [clkd swap_d act_d rst_n] [clkd_d swap_dd act_dd rst_dd] steer_in
+asel  swap_dd clkd_d null ~rst_dd sel_qd null steer_reg
+arows act_dd  clkd_d null ~rst_dd act_qd null steer_reg
+aout  [sel_qd act_qd] [sel_q act_q] steer_out
+.model steer_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model steer_reg d_dff clk_delay=300p set_delay=300p reset_delay=300p rise_delay=10p fall_delay=10p
+.model steer_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
+
 xsel_or   sel_q held 0 0 vdd vdd sel_a sky130_fd_sc_hd__or2_1
 xsel_inv  sel_a 0 0 vdd vdd sel_b sky130_fd_sc_hd__inv_1
-xrows_reg clkd act_d rst_n 0 0 vdd vdd act_q sky130_fd_sc_hd__dfrtp_1
 xrows_or  act_q early 0 0 vdd vdd act sky130_fd_sc_hd__or2_4
 
 * ----------------------------------------------------------------------------
@@ -187,6 +196,9 @@ erep_park rep_park 0 park 0 1
 .option method=gear
 
 .control
+* The digital registers tighten the step control of every device; the
+* SPICE default is restored.
+set xtrtol=7
 op
 let vsupply = v(vdd)
 set vsup = "$&vsupply"
@@ -231,9 +243,7 @@ while run < 3
     alter vearly dc = 0
     alter @vswap[pwl] = [ 0 0 250n 0 250.2n $vsup ]
   end
-* The kit flip-flops change state on a falling clkd edge at a 1 ns step,
-* which a positive-edge flip-flop cannot do, so the step is capped.
-  tran 0.5n 1045n
+  tran 2n 1045n
   let node_hold = v(node) - v(hold)
   let park_vds = v(rep_dcv) - v(park)
 
@@ -332,9 +342,9 @@ let held_b = {$held_grid}.vcasp_b
 let swap_a = {$swapped_grid}.vcasp_a
 let swap_b = {$swapped_grid}.vcasp_b
 let step_a = {$stepped_grid}.vcasp_a
-let vcasp_swap_mv = 1e3*vecmax(abs(swap_a[600,2000] - held_a[600,2000]))
-let vcasp_out_mv = 1e3*vecmax(abs(swap_b[600,2000] - held_b[600,2000]))
-let vcasp_step_mv = 1e3*vecmax(abs(step_a[600,2000] - held_a[600,2000]))
+let vcasp_swap_mv = 1e3*vecmax(abs(swap_a[150,500] - held_a[150,500]))
+let vcasp_out_mv = 1e3*vecmax(abs(swap_b[150,500] - held_b[150,500]))
+let vcasp_step_mv = 1e3*vecmax(abs(step_a[150,500] - held_a[150,500]))
 let vcasp_disturb_mv = vcasp_swap_mv
 if vcasp_out_mv > vcasp_disturb_mv
   let vcasp_disturb_mv = vcasp_out_mv

@@ -457,8 +457,7 @@ block extracted.
        16, every corner (with R6-2 and R6-3).
      - Row column_change, missed and kept open after three attempts
        (design failures, entry 72). The swap alone moves the decisions by
-       at most 0.034 LSB (ss, MAC 16), except one run at tt, MAC 15 with
-       0.405 LSB. The step of every row moves the first decision by 0.098
+       at most 0.034 LSB (ss, MAC 16). The step of every row moves the first decision by 0.098
        to 0.184 LSB (ss, MAC 16), because vbias recovers in the DAC at once
        and in the column later. Holding vcasp ideal left 0.103 LSB and
        holding vbias ideal 0.0024 LSB (schematic, tt, MAC 15).

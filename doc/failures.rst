@@ -582,8 +582,11 @@ the latch, with every drawn block extracted unless a figure says schematic.
     506 ns, but the select was low again 70 ns later with no rising edge
     between, so B stayed on the node and A's first trial ran parked. The
     kit flip-flops change state at a falling clkd edge when the solver
-    steps 1 to 2 ns, as the power bench's did (entry 69). The steer bench
-    now steps at most 0.5 ns.
+    steps 1 to 2 ns, as the power bench's did (entry 69). A 0.5 ns step
+    cured it but made a run some 330 s long, so the bench's two registers,
+    which stand for the sequencer's, are now digital, as the cosimulated
+    controller is, and drive kit gates. The same run then gives 0.0006
+    LSB.
 
 74. **vcasp after a row step with a held reference.** A capacitor on
     vcasp_ref stops the reference from following vbias, but the follower's
