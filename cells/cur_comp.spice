@@ -16,10 +16,8 @@ xbias_nk   pbias   nbias   degen   vss sky130_fd_pr__nfet_01v8     w=8    l=2   
 xbias_r    degen   vss     vss         sky130_fd_pr__res_high_po_0p35 l=170                                            $ about 170 kohm
 
 * start-up
-xstart_pu1 start   vss     pull    vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ four in series, under 0.1 uA
-xstart_pu2 pull    vss     pull_b  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ four in series, under 0.1 uA
-xstart_pu3 pull_b  vss     pull_c  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ four in series, under 0.1 uA
-xstart_pu4 pull_c  vss     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ four in series, under 0.1 uA
+xstart_pu1 start   vss     pull    vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ two in series, about 0.25 uA, starts the core within the power-up row
+xstart_pu2 pull    vss     vdd     vdd sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ two in series, about 0.25 uA, starts the core within the power-up row
 xstart_pd  start   nbias   vss     vss sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58    $ four units, beats the pull-up
 xstart_kk  pbias   start   vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ small, only has to tip the core
 

@@ -625,3 +625,14 @@ the latch, with every drawn block extracted unless a figure says schematic.
     from 0.034 to 0.039 LSB at tt and from 0.056 to 0.069 LSB at fs. Both
     were already over the column change's 0.02 LSB, which is on the
     pending list, and the capacitor was kept.
+
+76. **Comparator too slow to start.** With the comparator of entry 65 the
+    first conversion after the start-up bench's 200 ns supply ramp gave
+    code 30 at ss and two more corners, and the power bench, which starts
+    from an operating point, gave code 30 at tt (CI run of commit f49efdc,
+    extracted). The four 0.42/20 pull-ups in series gave the start-up
+    kicker under 0.1 uA, which the larger 8/4 bias devices took too long to
+    answer. Two in series (about 0.25 uA, as before entry 65) start the
+    core in time: startup 1.081 to 1.108 us, startup_mixed 1.049 to 1.068
+    us, power 163.6 uW with code 16, and comp_supply_bias 1.25 to 1.75 %
+    (ss), still within 2 % (extracted, every corner).

@@ -276,11 +276,7 @@ D = Device
 # a tap between the long pull-ups for the latch-up distance
 STARTUP = [
     tap(),
-    D("xstart_pu4", "p", 0.42, 20, "vdd", "vss", "pull_c"),
-    tap(),
-    D("xstart_pu3", "p", 0.42, 20, "pull_c", "vss", "pull_b"),
-    tap(),
-    D("xstart_pu2", "p", 0.42, 20, "pull_b", "vss", "pull"),
+    D("xstart_pu2", "p", 0.42, 20, "vdd", "vss", "pull"),
     tap(),
     D("xstart_pu1", "p", 0.42, 20, "pull", "vss", "start"),
     tap(),
@@ -361,7 +357,7 @@ BRIDGES = ["slow_a", "clk_late", "slow_b", "clkd", "clk_b"]
 LOCAL = {"vmid", "reset_m"}
 
 # channel tracks, bottom up
-TOP_NETS = ["pull", "pull_b", "pull_c", "start", "vss", "vdd"]
+TOP_NETS = ["pull", "start", "vss", "vdd"]
 # The node (in) has only quiet neighbours, vss, vdd and the held level,
 # because a clock track beside it couples each edge into its 210 fF. The
 # follower gates (vfollow) keep clear of the clocks too. An edge on that
