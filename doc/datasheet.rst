@@ -355,11 +355,13 @@ timing, noise or settling of its own.
 9 CI time
 ---------
 
-The whole of ``.ci/run`` on a clean clone of commit 2cf0605, with an empty
-HOME, took 1233 s of wall time on an 8-core machine that ran nothing else and
-ended with exit 0. Its processes used 8856 core-seconds, so a 2-core machine
-would need about 75 minutes, inside the 120 minutes that CI has. The core time
-of each bench is listed in the README.
+The whole of ``.ci/run`` on a clean clone of commit 3c31253, with an empty
+HOME, took 1926 s of wall time on an 8-core machine that ran nothing else and
+ended with exit 0, about 2 minutes over the 30 minutes that CI aims at. Its
+processes used 13218 core-seconds, so a 2-core machine would need some 110
+minutes of computation, close to the 120 minutes that CI has. The steer bench,
+with four cores and mirrors in three paired transients, takes 2765 of them.
+The core time of each bench is listed in the README.
 
 10 Plots
 --------

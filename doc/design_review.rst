@@ -435,9 +435,8 @@ bench now runs four extracted cores and mirrors on shared row drivers, the
 park sink, the DAC, the comparator and the latch, and compares a run with
 the select swapped on clkd against the same run with the select held, and
 a run in which every row steps two periods before the first word (R7-2,
-R7-6). Its figures below come from the design run ``signoff sim
-signoff/rocmac.toml steer --at mac=1,15,16`` on commit 458f869, every drawn
-block extracted.
+R7-6). Its figures below come from the steer bench in the clean-clone CI
+run of commit 3c31253, every drawn block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -457,9 +456,10 @@ block extracted.
        16, every corner (with R6-2 and R6-3).
      - Row column_change, missed and kept open after three attempts
        (design failures, entry 72). The swap alone moves the decisions by
-       at most 0.034 LSB (ss, MAC 16). The step of every row moves the first decision by 0.098
-       to 0.184 LSB (ss, MAC 16), because vbias recovers in the DAC at once
-       and in the column later. Holding vcasp ideal left 0.103 LSB and
+       at most 0.034 LSB (ss, MAC 16). The step of every row moves the
+       first decision by 0.096 to 0.185 LSB at MAC 15 and 16 (ss, MAC 16
+       worst) and 0.010 to 0.060 LSB at MAC 1, because vbias recovers in
+       the DAC at once and in the column later. Holding vcasp ideal left 0.103 LSB and
        holding vbias ideal 0.0024 LSB (schematic, tt, MAC 15).
    * - R6-2
      - A swap or a tm entry dumps a cascode gate's charge on vcasp, which a
@@ -470,8 +470,8 @@ block extracted.
        devices' VSD less VSDsat at every corner.
      - vcasp is driven by an eight-unit source follower, whose reference
        diode is held on 5.2 pF (design failures, entries 62 to 64). The
-       swap's kick is 26.5 to 37.7 mV and the step's disturbance 41.7 to
-       51.2 mV (vcasp_swap_mv, vcasp_step_mv), against 54 to 98 mV and a
+       swap's kick is 25.8 to 37.9 mV and the step's disturbance 41.6 to
+       49.9 mV (vcasp_swap_mv, vcasp_out_mv, vcasp_step_mv), against 54 to 98 mV and a
        0.5 us recovery before. The bias costs 16.4 to 21.9 uW a column
        (mirror_margin, vcasp_bias_uw). Row mirror_margin holds the devices'
        VSD less VSDsat at 55 mV: 58.4 mV (sf) to 106.8 mV (ff), with the
@@ -496,7 +496,7 @@ block extracted.
      - The outgoing column is a second extracted core and mirror, switched
        off by its own select, and the two other parked columns are cores
        and mirrors too, so no ideal source stands between blocks. Rows
-       steer_release (0.46 to 3.44 mV, ss, MAC 16), steer_decisions (0)
+       steer_release (0.46 to 3.45 mV, ss, MAC 16), steer_decisions (0)
        and park_margin (404 mV at fs, MAC 16) are met.
    * - R6-5
      - On the 1 ms ramp the comparator's current settles only near 1.55 V
@@ -601,8 +601,9 @@ signoff/rocmac_array.toml`` on commit cab2898.
        conversion devices and their cascodes at those nodes' levels and
        reads their VSDsat. Row mirror_margin holds the least at 55 mV,
        above the largest vcasp disturbance of the paired runs (51.2 mV,
-       tt, MAC 1, row step).
-     - mirror_margin at every corner on commit 458f869: 58.4 mV (sf) to
+       tt, MAC 1, row step, in a design run of commit 458f869, and 49.9 mV,
+       ff, MAC 15, in the CI run).
+     - mirror_margin at every corner in the CI run: 58.4 mV (sf) to
        106.8 mV (ff), met. The input cascode at MAC 0 reads -233 to
        +100 mV and is printed only (design failures, entry 34).
    * - R7-4
@@ -641,9 +642,9 @@ signoff/rocmac_array.toml`` on commit cab2898.
        the steer bench runs the row step as a third paired run from the
        1.2 kohm vbias source with four cores' read gates, and the select
        follows clkd.
-     - vcasp now moves 41.7 to 51.2 mV at the step, below the mirror
-       devices' least margin of 58.4 mV, and sits at most 22.4 mV from the
+     - vcasp now moves 41.6 to 49.9 mV at the step, below the mirror
+       devices' least margin of 58.4 mV, and sits at most 21.2 mV from the
        held run at the first decision, which moves the conversion current
-       about 0.002 LSB. The first decision
-       still moves 0.098 to 0.184 LSB, from vbias itself (R6-1), so row
+       about 0.002 LSB at MAC 16. The first decision still moves 0.096 to
+       0.185 LSB at MAC 15 and 16, from vbias itself (R6-1), so row
        column_change stays open after three attempts.

@@ -29,7 +29,7 @@ wwl[15:0], wbl, wblb -------------------------+--> cim_cell x16, dummy at each e
 | cim_cell | cells/cim_cell.spice | 6T storage, read switch on the weight, 5/5 read source on rwl |
 | rwl_driver | cells/rwl_driver.spice | passes vbias to rwl while act is high |
 | bl_clamp | cells/bl_clamp.spice | regulated cascode from rbl to mir, current-limited auxiliary amplifier, standing unit |
-| out_mirror | cells/out_mirror.spice | 36/6 mirror devices driven by an NMOS follower, conversion output steered to conv or park by sel, test output and its sink; drawn by layout/out_mirror.py |
+| out_mirror | cells/out_mirror.spice | 36/6 mirror devices driven by an NMOS follower, conversion output steered to conv or park by sel, test output and its sink, cascode bias from an eight-unit follower on a filtered reference; drawn by layout/out_mirror.py |
 | park_sink | cells/park_sink.spice | diode-connected sink of the parked columns' currents; drawn by layout/park_sink.py |
 | ref_dac | cells/ref_dac.spice | 31 replica units, half unit, standing-current sink, regulated common drain; drawn by layout/ref_dac.py |
 | cur_comp | cells/cur_comp.spice | 200 fF node, class-AB reset level (hold), preamplifier, t_d delay and clkd; drawn by layout/cur_comp.py |
@@ -116,7 +116,7 @@ That run took 360 core-seconds (seq_sim 23, seq_cosim 149, seq_flow 188). The SA
 
 ## 2 Results
 
-The tables below are signoff's `spec/table.md` from the `signoff run` of every configuration inside `.ci/run` on a clean clone of commit 2cf0605 (2026-12-25, 8 cores, empty HOME). Every block but the row drivers is drawn by its script in `layout/`, passes DRC and LVS in its own configuration, and is simulated from its extracted layout in every bench that includes it: the core, the mirror, the park sink, the DAC, the comparator and the latch. The row drivers stay schematic with estimated wire loads, and so do the wires between blocks, which is why signoff marks most of the column's rows "on the schematic". The rows model_agreement and gain_sigma come from the real-number model, whose parameters are taken from block runs on the extracted layout. The SAR rows come from the controller's RTL in Icarus and from its netlist as routed by the OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same rows with their least, typical and greatest values and their sources.
+The tables below are signoff's `spec/table.md` from the `signoff run` of every configuration inside `.ci/run` on a clean clone of commit 3c31253 (2026-12-26, 8 cores, empty HOME). Every block but the row drivers is drawn by its script in `layout/`, passes DRC and LVS in its own configuration, and is simulated from its extracted layout in every bench that includes it: the core, the mirror, the park sink, the DAC, the comparator and the latch. The row drivers stay schematic with estimated wire loads, and so do the wires between blocks, which is why signoff marks most of the column's rows "on the schematic". The rows model_agreement and gain_sigma come from the real-number model, whose parameters are taken from block runs on the extracted layout. The SAR rows come from the controller's RTL in Icarus and from its netlist as routed by the OpenROAD flow. The datasheet (`doc/datasheet.rst`) gives the same rows with their least, typical and greatest values and their sources.
 
 Each drawn block's own configuration ended in SIGNOFF PASS (drc, lvs, pex, its row, and the planted layout faults of the core and the mirror). Their rows are listed below, one table a configuration.
 
@@ -130,7 +130,7 @@ The mirror and park sink (rocmac_mirror):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Test-pin current against the input current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF, extracted mirror alone | at most 2 | 0.082354 | %FS | fs | 0.025272 | 0.082354 | met |
+| Test-pin current against the input current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF, extracted mirror alone | at most 2 | 0.081903 | %FS | fs | 0.026904 | 0.081903 | met |
 
 The DAC (rocmac_dac):
 
@@ -144,26 +144,26 @@ The comparator and latch (rocmac_compare):
 |---|---|---|---|---|---|---|---|
 | Wrong decisions after steps from -15.5 and +7.5 units to within half a unit, extracted comparator and latch | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-The column's configuration ended in SIGNOFF OPEN, with 44 of 45 items of the specification met and all four planted faults caught. Rows after the SAR rows are the project's own, from the design review (doc/design_review.rst). Mismatch rows run 16 fixed-seed samples at tt.
+The column's configuration ended in SIGNOFF OPEN, with 46 of 48 spec items met and all four planted faults caught. The two missed rows, unit_drain_cold and column_change, are on the pending list as out of reach after three attempts each. Rows after the SAR rows are the project's own, from the design review (doc/design_review.rst). Mismatch rows run 16 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code error of the whole column, every MAC value, weights written and read through the column | at most 0 | 0 | LSB | tt mac=0 | 0 | 0 | met on the schematic |
 | Code error of the whole column at MAC 0, 1, 5, 10, 15 and 16, every corner | at most 0 | 0 | LSB | tt mac=0 | 0 | 0 | met on the schematic |
-| INL over MAC 0 to 16, untrimmed, column with the extracted core | at most 0.5 | 0.052499 | LSB | ff | 0.033048 | 0.052499 | met on the schematic |
-| INL at typical, column with the extracted core (stretch) | at most 0.25 | 0.048442 | LSB | tt | 0.048442 | 0.048442 | met on the schematic (stretch) |
+| INL over MAC 0 to 16, untrimmed, column with the extracted core | at most 0.5 | 0.048418 | LSB | ff | 0.021066 | 0.048418 | met on the schematic |
+| INL at typical, column with the extracted core (stretch) | at most 0.25 | 0.030551 | LSB | tt | 0.030551 | 0.030551 | met on the schematic (stretch) |
 | Bitline shift between MAC 0 and MAC 16, extracted core | at most 10 | 1.9684 | mV | fs | 1.514 | 1.9684 | met on the schematic |
-| Clamp loop phase margin at MAC 0, loaded with the extracted bitline | at least 55 | 82.056 | deg | ff | 82.056 | 83.397 | met on the schematic |
-| Clamp loop phase margin at MAC 16, loaded with the extracted bitline | at least 55 | 92.423 | deg | ss | 92.423 | 93.128 | met on the schematic |
-| Phase margin of the mirror's level-shifted input loop, worse of MAC 0 and MAC 16 | at least 55 | 63.798 | deg | ff | 63.798 | 68 | met on the schematic |
-| Phase margin of the DAC drain's regulated cascode, worse of words 0 and 23 | at least 55 | 69.669 | deg | ff | 69.669 | 73.648 | met on the schematic |
-| Power-up with all rows active: supply at 90 % to a settled bitline and a right code | at most 2 | 1.1072 | us | fs | 1.0823 | 1.1072 | met on the schematic |
+| Clamp loop phase margin at MAC 0, loaded with the extracted bitline | at least 55 | 82.058 | deg | ff | 82.058 | 83.4 | met on the schematic |
+| Clamp loop phase margin at MAC 16, loaded with the extracted bitline | at least 55 | 92.438 | deg | ss | 92.438 | 93.145 | met on the schematic |
+| Phase margin of the mirror's level-shifted input loop, worse of MAC 0 and MAC 16 | at least 55 | 63.634 | deg | ff | 63.634 | 67.755 | met on the schematic |
+| Phase margin of the DAC drain's regulated cascode, worse of words 0 and 23 | at least 55 | 69.666 | deg | ff | 69.666 | 73.644 | met on the schematic |
+| Power-up with all rows active: supply at 90 % to a settled bitline and a right code | at most 2 | 1.1077 | us | fs | 1.0812 | 1.1077 | met on the schematic |
 | Unit-current mismatch sigma over mean, mismatch run at typical | at most 0.03 | 0.010798 |  | tt, sigma/mean of 30 samples | 0.010798 | 0.010798 | met on the schematic |
-| First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.15185 | LSB | fs sample 14 | 0.016886 | 0.15185 | met on the schematic |
-| Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.081301 | %FS | fs | 0.025587 | 0.081301 | met on the schematic |
-| Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 145.72 | uW | tt | 145.72 | 145.72 | met on the schematic |
-| Largest INL difference between the model and the transistors over MAC 0 to 16 | at most 0.2 | 0.0026272 | LSB | tt | 0.0026272 | 0.0026272 | met on the schematic |
-| Column-to-column gain-error sigma over 200 model columns (stretch) | at most 1 | 0.60672 | % | tt | 0.60672 | 0.60672 | met on the schematic (stretch) |
+| First-transition error, largest over corners and mismatch samples | at most 0.4 | 0.16317 | LSB | fs sample 4 | 0.012797 | 0.16317 | met on the schematic |
+| Test-pin current against column current, relative to its MAC-0 reading, pin at 0.3 to 1.0 V through 1 kohm and 100 pF | at most 2 | 0.080866 | %FS | fs | 0.026187 | 0.080866 | met on the schematic |
+| Power at a 10 MHz clock with all 16 rows active, logic included | at most 230 | 163.64 | uW | tt | 163.64 | 163.64 | met on the schematic |
+| Largest INL difference between the model and the transistors over MAC 0 to 16 | at most 0.2 | 0.0025698 | LSB | tt | 0.0025698 | 0.0025698 | met on the schematic |
+| Column-to-column gain-error sigma over 200 model columns (stretch) | at most 1 | 0.62172 | % | tt | 0.62172 | 0.62172 | met on the schematic (stretch) |
 | Self-checking bench of the SAR controller around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed SAR controller, slow and fast Liberty, 5 % derate | at least 0 | 0.669 | ns | tt | 0.669 | 0.669 | met |
@@ -174,29 +174,45 @@ The column's configuration ended in SIGNOFF OPEN, with 44 of 45 items of the spe
 | Code error with 2 kohm added to the bench's 3.6 kohm vbias source, past the pin rule's 5 kohm | at most 0 | 0 | LSB | tt mac=15 rsource=2k | 0 | 0 | met on the schematic |
 | DAC word between the end of reset and start, controller reset as on the chip | at most 0 | 0 |  | tt mac=0 | 0 | 0 | met on the schematic |
 | DAC word between the end of the power-up reset and start | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Node minus reset level at each release of a trial within half a unit, after railed trials | at most 10 | 5.0354 | mV | ss mac=8 | 0.4782 | 5.0354 | met on the schematic |
+| Node minus reset level at each release of a trial within half a unit, after railed trials | at most 10 | 2.743 | mV | ss mac=8 | 0.4445 | 2.743 | met on the schematic |
 | DAC common drain minus rbl over words 0 to 23 | at most 5 | 1.8959 | mV | ss | 0.77013 | 1.8959 | met on the schematic |
-| mir - rbl less the clamp cascode's VDSsat at MAC 16 | at least 150 | 253.48 | mV | sf | 253.48 | 293.75 | met on the schematic |
+| mir - rbl less the clamp cascode's VDSsat at MAC 16 | at least 150 | 253.36 | mV | sf | 253.36 | 293.67 | met on the schematic |
 | Unit current at rbl + 50 mV against rbl | at most 0.3 | 0.28119 | % | ff | 0.25869 | 0.28119 | met on the schematic |
 | Unit current at rbl + 50 mV against rbl, cold corners | at most 0.3 | 0.33344 | % | sf | 0.31331 | 0.33344 | missed on the schematic |
 | Wrong decisions of the comparator and latch after steps from -7.5, -15.5 and +3.5 units to within half a unit | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Node minus reset level at the release into a trial within half a unit, comparator and latch alone | at most 10 | 3.8182 | mV | ss | 0.4722 | 3.8182 | met |
-| Input-referred rms noise of one decision over the 50 ns integration, estimated from .noise, worse of MAC 0 and MAC 16 | at most 0.025 | 0.015742 | LSB | ff | 0.01429 | 0.015742 | met on the schematic |
-| Test-pin current 5 us after tm rises against its settled value, tester on a 1.0 V pin | at most 0.5 | 0.0003151 | %FS | ss mac=16 | 1.7666e-07 | 0.0003151 | met on the schematic |
-| Node minus reset level at the first release after a parked mirror is selected | at most 10 | 2.9692 | mV | ss mac=1 | 0.3676 | 2.9692 | met on the schematic |
-| Wrong decisions in the two trials, half a unit either side, after a parked mirror is selected | at most 0 | 0 |  | tt mac=1 | 0 | 0 | met on the schematic |
-| Park cascode's VDS less its VDSsat with the park sink carrying three parked columns, 6 to 51 units | at least 0 | 401.77 | mV | fs mac=16 | 401.77 | 873.25 | met on the schematic |
-| Comparator bias current within 10 % of its level, from 90 % supply, supply ramp of 10 us | at most 0.9 | 0.66694 | us | ss ramp=10u | 0.0060519 | 0.66694 | met on the schematic |
+| Node minus reset level at the release into a trial within half a unit, comparator and latch alone | at most 10 | 2.1915 | mV | ss | 0.453 | 2.1915 | met |
+| Input-referred rms noise of one decision over the 50 ns integration, estimated from .noise, worse of MAC 0 and MAC 16 | at most 0.025 | 0.015662 | LSB | ff | 0.014211 | 0.015662 | met on the schematic |
+| Test-pin current 5 us after tm rises against its settled value, tester on a 1.0 V pin | at most 0.5 | 0.00025237 | %FS | sf mac=16 | 5.6718e-08 | 0.00025237 | met on the schematic |
+| Node at each of the five decisions against the run with the select held, after a column change and after a step of all rows | at most 0.02 | 0.18535 | LSB | ss mac=16 | 0.0098652 | 0.18535 | missed on the schematic |
+| Node minus reset level at each release into a trial within half a unit, after a column change and after a step of all rows | at most 10 | 3.4509 | mV | ss mac=16 | 0.46152 | 3.4509 | met on the schematic |
+| Wrong decisions in the held, swapped and row-step runs, five trials each | at most 0 | 0 |  | tt mac=1 | 0 | 0 | met on the schematic |
+| Park cascode's VDS less its VDSsat with the park sink carrying three parked columns, 6 to 51 units | at least 0 | 404.38 | mV | fs mac=16 | 404.38 | 877.05 | met on the schematic |
+| Least VSD less VSDsat of the mirror's input, conversion and cascode devices at MAC 0 and 16, input cascode at MAC 16 only | at least 55 | 58.43 | mV | sf | 58.43 | 106.82 | met on the schematic |
+| Comparator bias current within 10 % of its level, from 90 % supply, supply ramp of 10 us | at most 0.9 | 0.0082383 | us | sf ramp=10u | 0.00072163 | 0.0082383 | met on the schematic |
 | Code error at MAC 16 after supply ramps of 10 us and 1 ms with the clock held | at most 0 | 0 | LSB | tt ramp=10u | 0 | 0 | met on the schematic |
-| Comparator bias current within 10 % of its level, from 90 % supply, after a dip to 1.0 V for 1 us | at most 0.9 | 0.27282 | us | sf dip=1 | 0.001829 | 0.27282 | met on the schematic |
+| Comparator bias current within 10 % of its level, from 90 % supply, after a dip to 1.0 V for 1 us | at most 0.9 | 0.72313 | us | sf dip=1 | 0.00029439 | 0.72313 | met on the schematic |
 | Code error at MAC 16 after a supply dip to 1.0 V for 1 us with the clock held | at most 0 | 0 | LSB | tt dip=1 | 0 | 0 | met on the schematic |
-| Power-up with mixed weights and activations (MAC 8) to a settled bitline and a right code | at most 2 | 1.0702 | us | fs | 1.053 | 1.0702 | met on the schematic |
-| INL over MAC 0 to 16 in every one of 16 fixed-seed mismatch samples | at most 0.5 | 0.22659 | LSB | tt sample 7 | 0.040874 | 0.22659 | met on the schematic |
-| Sigma of the column-to-DAC gain error at full scale over 16 fixed-seed samples | at most 0.7 | 0.5834 | % | tt, sigma of 16 samples | 0.5834 | 0.5834 | met on the schematic |
-| Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.68218 | %FS | tt sample 8 | 0.069409 | 0.68218 | met on the schematic |
+| Comparator bias current at 1.55 V against its value at 1.62 V, clock held, no current into the node | at most 2 | 1.7468 | % | ss | 1.2499 | 1.7468 | met |
+| Power-up with mixed weights and activations (MAC 8) to a settled bitline and a right code | at most 2 | 1.0681 | us | fs | 1.0493 | 1.0681 | met on the schematic |
+| INL over MAC 0 to 16 in every one of 16 fixed-seed mismatch samples | at most 0.5 | 0.18948 | LSB | tt sample 4 | 0.043784 | 0.18948 | met on the schematic |
+| Sigma of the column-to-DAC gain error at full scale over 16 fixed-seed samples | at most 0.7 | 0.5994 | % | tt, sigma of 16 samples | 0.5994 | 0.5994 | met on the schematic |
+| Test-pin error in every one of 16 fixed-seed mismatch samples | at most 2 | 0.615 | %FS | tt sample 12 | 0.074759 | 0.615 | met on the schematic |
 | Code error at MAC 15 and 16 in every one of 16 fixed-seed mismatch samples | at most 0 | 0 | LSB | tt mac=15 sample 1 | 0 | 0 | met on the schematic |
 
-Rows that are not met stand in `signoff/pending`, which CI prints, and every part of the specification is built. The one row that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). Three attempts at it are kept in `doc/attempts/` and described in the design failures (entry 39), and the row carries them as out of reach. The pending list also holds four findings of the design review (column_change, vcasp_recovery, steer_stand_ins and comparator_compliance), which are repaired together with the array. Three of them concern a change of column on a shared node, which the single column never makes because its sel is tied high.
+The array's configuration (rocmac_array) ended in SIGNOFF OPEN, with its planted sequencer fault caught. Its rows on transistors, array and array_tt, stand on the pending list because the array is not built on transistors yet; every sequencer row is met.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest result error of the four columns, 1- and 4-bit activations, weights written and read through the array | at most 0 |  |  |  |  |  | not measured |
+| Largest result error of the four columns, 1-bit activations, four different MAC values, every corner | at most 0 |  |  |  |  |  | not measured |
+| Self-checking bench of the sequencer around the model, every mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast Liberty, 5 % derate | at least 0 | 0.304 | ns | tt | 0.304 | 0.304 | met |
+| Worst hold slack of the routed sequencer, slow and fast Liberty, 5 % derate | at least 0 | 0.205 | ns | tt | 0.205 | 0.205 | met |
+| Detailed-route violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Result and output bits of the sequencer's d_cosim view that differ from the deck's, three sequences | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+Rows that are not met stand in `signoff/pending`, which CI prints, and every part of the specification is built. The one row of the specification that is measured and missed is unit_drain_cold, the unit current's sensitivity to its drain at the cold corners (0.333 % against 0.3 %, worth 0.002 LSB of INL). Three attempts at it are kept in `doc/attempts/` and described in the design failures (entry 39), and the row carries them as out of reach. The project row column_change of the design review is missed too and carries three attempts (design failures, entry 72). It concerns the change from one column to another on the shared node of the array, which the single column never makes because its sel is tied high: a column change alone moves the next decisions by a few hundredths of an LSB, but a step of every row two periods before the first word moves the first decision by about 0.1 to 0.18 LSB, because vbias recovers in the DAC at once and in the column later.
 
 The drawn blocks are shown below, each rendered from its GDS by `make picture`.
 
@@ -228,7 +244,7 @@ Two commands build and check everything from source:
 
 ## 4 CI time
 
-The tables below give the time of each bench in `.ci/run` on a clean clone of commit 2cf0605 with an empty HOME and CI=true, on an 8-core machine that ran nothing else (`scripts/bench_times.py`). It ended with exit 0, SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for the column, in 1233 s of wall time, within the 30 minutes that CI aims at. Its processes used 8856 core-seconds of user and system time, 8457 of them in the column's benches, so a 2-core machine would need about 75 minutes, inside CI's 120. Every deck and the model bench run on one thread, and the flow (sar_flow) on two. Against the CI run of commit b5063f3, when the core alone was drawn (117 core-minutes), the column's benches take 141 core-minutes. A convert run takes about 27 s in both, so the extracted blocks cost little, and the first-transition bisection's doubled trials and the newer benches (powerup, steer, tm_entry) add the rest. Bench times depend on what else the machine runs: the same CI on commit ac01d23, on a machine that was running other work, took 3404 s, and its decks took 2.8 to 3.2 times as long a run. The figures of section 2 come from the run of commit 2cf0605.
+The tables below give the time of each bench in `.ci/run` on a clean clone of commit 3c31253 with an empty HOME and CI=true, on an 8-core machine that ran nothing else (`scripts/bench_times.py`). It ended with exit 0, SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for the column and the array, in 1926 s of wall time, about 2 minutes over the 30 minutes that CI aims at. Its processes used 13218 core-seconds of user and system time, 12406 of them in the column's benches, so a 2-core machine would need some 110 minutes of computation alone, too close to CI's 120 to be safe there. Every deck and the model bench run on one thread, and the flows (sar_flow, seq_flow) on two. Against the CI run of commit 2cf0605 (8856 core-seconds, 1233 s), the steer bench adds most: it now runs four cores and four mirrors through three paired transients of 1.05 us (184 s a run against 10 s), and the power, startup and first benches grew with the mirror's cascode bias and the comparator's larger bias devices. The figures of section 2 come from this run.
 
 rocmac_core:
 
@@ -241,47 +257,58 @@ rocmac_mirror:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| mirror_testpin | 5 | 53 | 10.5 |
-| all | 5 | 53 | |
+| mirror_testpin | 5 | 61 | 12.2 |
+| all | 5 | 61 | |
 
 rocmac_dac:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| dac_loop | 5 | 7 | 1.4 |
-| all | 5 | 7 | |
+| dac_loop | 5 | 9 | 1.9 |
+| all | 5 | 9 | |
 
 rocmac_compare:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| compare_step | 5 | 34 | 6.9 |
-| all | 5 | 34 | |
+| compare_step | 5 | 40 | 8.1 |
+| all | 5 | 40 | |
 
 rocmac:
 
 | Bench | Runs | Core-seconds | Seconds a run |
 |---|---:|---:|---:|
-| comp_step | 5 | 30 | 6.0 |
-| convert | 103 | 2818 | 27.4 |
-| convert_late | 20 | 552 | 27.6 |
-| first | 80 | 1841 | 23.0 |
+| comp_step | 5 | 30 | 6.1 |
+| comp_supply | 5 | 7 | 1.4 |
+| convert | 103 | 2917 | 28.3 |
+| convert_late | 20 | 661 | 33.1 |
+| first | 80 | 2380 | 29.8 |
 | headroom | 2 | 2 | 0.9 |
-| inl | 21 | 814 | 38.8 |
-| loop | 5 | 51 | 10.2 |
-| model | 1 | 93 | 93.5 |
-| noise | 5 | 99 | 19.8 |
-| power | 1 | 102 | 102.3 |
-| powerup | 15 | 573 | 38.2 |
-| sar_flow | 1 | 65 | 64.8 |
-| sar_sim | 1 | 1 | 1.3 |
-| startup | 5 | 237 | 47.3 |
-| startup_mixed | 5 | 252 | 50.4 |
-| steer | 10 | 101 | 10.1 |
-| testpin | 21 | 782 | 37.2 |
+| inl | 21 | 920 | 43.8 |
+| loop | 5 | 56 | 11.2 |
+| mirror_margin | 5 | 8 | 1.6 |
+| model | 1 | 95 | 94.6 |
+| noise | 5 | 91 | 18.2 |
+| power | 1 | 143 | 143.0 |
+| powerup | 15 | 699 | 46.6 |
+| sar_flow | 1 | 67 | 67.3 |
+| sar_sim | 1 | 3 | 2.6 |
+| startup | 5 | 329 | 65.8 |
+| startup_mixed | 5 | 274 | 54.8 |
+| steer | 15 | 2765 | 184.3 |
+| testpin | 21 | 915 | 43.5 |
 | tm_entry | 10 | 35 | 3.5 |
 | unit | 34 | 10 | 0.3 |
-| all | 345 | 8457 | |
+| all | 360 | 12406 | |
+
+rocmac_array:
+
+| Bench | Runs | Core-seconds | Seconds a run |
+|---|---:|---:|---:|
+| seq_cosim | 1 | 91 | 90.5 |
+| seq_flow | 1 | 147 | 147.5 |
+| seq_sim | 1 | 21 | 21.1 |
+| all | 3 | 259 | |
 
 ## 5 Repository
 
