@@ -196,8 +196,8 @@ erep_park rep_park 0 park 0 1
 .option method=gear
 
 .control
-* The digital registers tighten the step control of every device; the
-* SPICE default is restored.
+* The digital registers would tighten the step control of every device, so
+* the SPICE default is restored.
 set xtrtol=7
 op
 let vsupply = v(vdd)
