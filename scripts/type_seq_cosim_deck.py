@@ -13,6 +13,8 @@ wsigned.
 
 import argparse
 
+from type_seq_cosim import continued
+
 PERIOD_NS = 20
 FIRST_EDGE_NS = 10
 CHECK_NS = 12
@@ -128,17 +130,6 @@ def source(name, values, times_ns):
         points.append(f"{time}n {{{previous}*vdd}} {time + 0.2:g}n {{{value}*vdd}}")
         previous = value
     return f"v{name} {name} 0 pwl({' '.join(points)})"
-
-
-def continued(head, words, width=100):
-    lines, line = [], head
-    for word in words:
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return lines
 
 
 def deck():
