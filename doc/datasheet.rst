@@ -92,9 +92,17 @@ and every lower bit set. The DAC then sinks word + 0.5 units, and the latch
 tells whether MAC is at least the result plus 2^b. MAC 5, for example, sees
 the words 15, 7, 3, 5 and 4 and ends at 00101.
 
-clkd is clk inverted and delayed by t_d, which is 3.6 to 9.3 ns over the
-corners and crossings (Design failures, item 26). The controller acts on the
-rising edge of clkd. The phases of one period are given in the table below.
+clkd is clk inverted and delayed by t_d, which the comparator's starved delay
+stages and their drawn wiring set (Design failures, item 46). t_d is 5.0 to
+8.9 ns over the corners and longer at the crossing of ss, 1.62 V and 85 C,
+where it is 10.3 ns. These figures come from a design run of the comparator
+step bench (``signoff sim signoff/rocmac.toml comp_step`` at the five corners,
+and at that crossing with ``--corner ss --at vdd=1.62 --at temp=85``, on
+commit d436e47), with the comparator and latch from their extracted layouts
+and clkd unloaded, so the controller's load on clkd is not in them. t_d was
+not read at the other crossings. The controller's timing constraints take t_d
+of up to 11 ns. The controller acts on the rising edge of clkd. The phases of
+one period are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +125,7 @@ rising edge of clkd. The phases of one period are given in the table below.
      - holds
      - registers the decision and sets the next word
    * - rising edge of clkd to the next rising edge of clk
-     - held at the reset level, about 45 ns, under the new word
+     - held at the reset level for 50 ns less t_d, under the new word
      - holds
      -
 

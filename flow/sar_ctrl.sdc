@@ -33,17 +33,22 @@ set_load 0.010 [get_ports {code[*] done}]
 # inputs
 # ----------------------------------------------------------------------------
 
-# cmp settles within a couple of ns of the conversion clock's fall, t_d before
-# the rising clkd edge, and holds until the next fall. It is taken as stable
-# from 2 ns before the edge until 90 ns after it.
-set_input_delay -clock clk -max 98 [get_ports cmp]
-set_input_delay -clock clk -min 90 [get_ports cmp]
+# t_d is 5.0 to 8.9 ns over the corners and longer at the crossing of ss,
+# 1.62 V and 85 C, where it is 10.3 ns with clkd unloaded (Rocmac column
+# datasheet, section 2). The windows below take t_d of up to 11 ns.
 
-# start and rst_n change on the conversion clock's rise, 50 ns less t_d
-# (3.6 to 9.3 ns) after clkd's edge. The window of 40 to 55 ns covers that and
-# the logic's own clock-to-output delay.
+# cmp settles within a couple of ns of the conversion clock's fall, t_d before
+# the rising clkd edge, and holds until the next fall, 100 ns less t_d after
+# the edge. It is taken as stable from 2 ns before the edge until 89 ns after
+# it.
+set_input_delay -clock clk -max 98 [get_ports cmp]
+set_input_delay -clock clk -min 89 [get_ports cmp]
+
+# start and rst_n change on the conversion clock's rise, 50 ns less t_d after
+# clkd's edge. The window of 39 to 55 ns covers that and the logic's own
+# clock-to-output delay.
 set_input_delay -clock clk -max 55 [get_ports {start rst_n}]
-set_input_delay -clock clk -min 40 [get_ports {start rst_n}]
+set_input_delay -clock clk -min 39 [get_ports {start rst_n}]
 
 # ----------------------------------------------------------------------------
 # outputs
@@ -54,6 +59,7 @@ set_output_delay -clock clk -max 55 [get_ports {dac[*]}]
 set_output_delay -clock clk -min 0  [get_ports {dac[*]}]
 
 # code and done are taken by the array's logic on the next rising edge of the
-# conversion clock, 50 ns less t_d after clkd's edge.
-set_output_delay -clock clk -max 60 [get_ports {code[*] done}]
+# conversion clock, 50 ns less t_d after clkd's edge, so at least 39 ns after
+# it.
+set_output_delay -clock clk -max 61 [get_ports {code[*] done}]
 set_output_delay -clock clk -min 0  [get_ports {code[*] done}]
