@@ -234,7 +234,7 @@ def unit(c, wires, ux, dummy):
 
 def follower_row(c, wires):
     right = UNIT_X0 + (UNITS - 1) * UNIT_PITCH + 5.58
-    c.box("psdm", 0.10, 0.075, right + 0.2, 0.735)
+    c.box("psdm", 0.075, 0.075, right + 0.2, 0.735)      # 0.125 round the tap (psd.5a)
     c.box("nsdm", UNIT_X0 - 0.4, YF - 0.60, right + 0.4, YF + 6.10)
     c.tap_row(0.20, right, *TAP_ROW)
     c.box("met1", RISERS["vss"] - 0.13, VSS_RAIL[0], right, VSS_RAIL[1])
@@ -417,7 +417,7 @@ def bias_band(c):
     c.box("nsdm", BIAS_X0 - 0.85, YB - 0.60, right + 0.40, YB + 5.125)
 
     # substrate tap and vss rail along the bottom
-    c.box("psdm", 0.10, 0.075, right + 0.20, 0.735)
+    c.box("psdm", 0.075, 0.075, right + 0.20, 0.735)     # 0.125 round the tap (psd.5a)
     c.tap_row(0.20, right, *TAP_ROW)
     c.box("met1", BAND_RISERS["vss"] - 0.13, VSS_RAIL[0], right, VSS_RAIL[1])
 

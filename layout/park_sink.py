@@ -5,7 +5,7 @@
 
 import sys
 
-from canvas import CUT, Canvas, new_layout, save
+from canvas import CUT, SD, Canvas, new_layout, save
 
 # ----------------------------------------------------------------------------
 # plan, um
@@ -36,7 +36,8 @@ def draw():
 
     # implants
     c.box("psdm", 0.20, Y0 - 0.40, 1.10, Y0 + W + 0.40)
-    c.box("nsdm", 1.10, Y0 - 0.40, RIGHT - 0.50, Y0 + W + 0.40)
+    # nsdm reaches 0.125 past the right finger's diffusion (nsd.5a)
+    c.box("nsdm", 1.10, Y0 - 0.40, FINGERS[-1] + 2 * SD + L + 0.125, Y0 + W + 0.40)
 
     # substrate tap
     tx, lo, hi = c.tap(PTAP_X[0], PTAP_X[1], Y0, Y0 + W)
