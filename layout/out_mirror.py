@@ -232,11 +232,18 @@ def unit(c, wires, ux, dummy):
     c.box("met1", switch["right"] - 0.13, VSS_RAIL[0], switch["right"] + 0.13, top + 0.145)
 
 
+def substrate_tap(c, right):
+    """Substrate tap row along the bottom, up to right, in its psdm"""
+    (y1, y2), x1 = TAP_ROW, 0.20
+    # 0.125 round the tap (psd.5a), 0.2 past its right end
+    c.box("psdm", x1 - 0.125, y1 - 0.125, right + 0.2, y2 + 0.125)
+    c.tap_row(x1, right, y1, y2)
+
+
 def follower_row(c, wires):
     right = UNIT_X0 + (UNITS - 1) * UNIT_PITCH + 5.58
-    c.box("psdm", 0.075, 0.075, right + 0.2, 0.735)      # 0.125 round the tap (psd.5a)
     c.box("nsdm", UNIT_X0 - 0.4, YF - 0.60, right + 0.4, YF + 6.10)
-    c.tap_row(0.20, right, *TAP_ROW)
+    substrate_tap(c, right)
     c.box("met1", RISERS["vss"] - 0.13, VSS_RAIL[0], right, VSS_RAIL[1])
     c.label("met1", "vss", 0.30, VSS_RAIL[0], 0.70, VSS_RAIL[1])
     for n in range(UNITS):
@@ -417,8 +424,7 @@ def bias_band(c):
     c.box("nsdm", BIAS_X0 - 0.85, YB - 0.60, right + 0.40, YB + 5.125)
 
     # substrate tap and vss rail along the bottom
-    c.box("psdm", 0.075, 0.075, right + 0.20, 0.735)     # 0.125 round the tap (psd.5a)
-    c.tap_row(0.20, right, *TAP_ROW)
+    substrate_tap(c, right)
     c.box("met1", BAND_RISERS["vss"] - 0.13, VSS_RAIL[0], right, VSS_RAIL[1])
 
     # risers up to the raised tracks
